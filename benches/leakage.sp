@@ -1,0 +1,15 @@
+Limnand array standby leakage, three data patterns
+
+VSUP VDD 0 {vdd}
+VGND VSS 0 0
+
+.include $ROOT/benches/leakage_meas.inc
+
+.control
+print array_na
+print vdda_na rbl_na wbl_na wblb_na
+print array_na_ckb array_na_zero array_na_one
+print array_na_early
+.endc
+
+.end

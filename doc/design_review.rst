@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, and a second reading
+of the plan and the specification added cases C1 to C3. Each finding is kept here with
+the fix taken and the test or run that covers it. Status is what the current netlists
+and benches show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Vt sigma of the kit is per device, so a pair has 5.5 mV um (nmos) and 3.1 mV um
+       (pmos). Inputs sized from the per-device figure give about 14 mV at 0.75 VDD.
+     - serious
+     - Input NMOS 0.98 um2 (1.4/0.7 um), input PMOS 1.2 um2 (1.2/1.0 um), I2 and I3
+       above minimum, SAE on the upper NMOS.
+     - Row comparator_offset (offset bench, 40 samples at vcm_ratio 0.5 and 0.75).
+       Status in the README results table.
+   * - R2
+     - A trim sweep in CI costs about 160 CPU-min, and an offset ramp about 1 CPU-min a
+       sample.
+     - serious
+     - ``make trim`` runs the sweep at tt and its record is committed. The offset bench
+       bisects INP.
+     - tests/test_trim.py checks the decks' code against trim/record.csv. Bench CPU times
+       and CI wall time are in the README.
+   * - R3
+     - Leakage read at VDDA alone misses the paths fed from the bitlines.
+     - major
+     - array_na is the VDDA current plus the current into every RBL, WBL and WBLB, for
+       checkerboard, all zeros and all ones.
+     - Row array_leakage (leakage bench, ff_hot) and row leakage_load, which adds a known
+       100 nA on one RBL and must see 95 to 105 nA more.
+   * - R4
+     - A 5-bit midpoint sum wraps for the window 1 to 31 and returns code 0.
+     - major
+     - Midpoint floor((low + high) / 2) with the sum taken wider. The BIST rule is not
+       built yet.
+     - tests/test_trim.py (windows 1 to 31, 0 to 31, 31, 0 and none). BIST cases are on
+       signoff/pending.
+   * - R5
+     - A 100 ns VREF time constant leaves 45% of a code step at the first read.
+     - major
+     - VREF time constant 15 ns or less. The BIST wait is not built yet.
+     - Row reference_tau (startup bench) and locked row reference_startup.
+   * - R6
+     - VREF at code 0 near 0.95 VDD leaves the read-1 gap between -6 and +26 mV, and the
+       trim midpoint flips with small edits.
+     - minor
+     - Code 0 at VDD - 150 mV or lower. Step budget of 30 mV over the usable range.
+     - Rows dac_top_gap and dac_step (dac bench, every corner) and the trim record.
+   * - R7
+     - sense_range at code 0 drove INP above VDD, a case no RBL can produce.
+     - minor
+     - At the highest code with VREF at or below VDD - 120 mV, a 1 at VDD - 40 mV and a 0
+       at VREF - 80 mV. At code 31, 80 mV either side. The bench prints INP beside VDD.
+     - Row sense_range (every corner).
+   * - C1
+     - Words 0, 5, 10 and 15 have A0 = A2 and A1 = A3, so a decoder with A2 wired to A0
+       and A1, A3 stuck low stores two words and still passes the pattern.
+     - serious
+     - A decoder and control bench over all 16 addresses, read and write, in which exactly
+       the addressed RWL or WWL must rise. Distinct data written to and read from all 16
+       words at tt.
+     - Rows decoder_select (every corner) and words_distinct (tt). The wiring fault of
+       the case gave 20 failing cycles at tt on a patched copy.
+   * - C2
+     - Bisection with alterparam and reset was said to redraw the mismatch at every step,
+       so the offset sigma would read about a third low.
+     - major
+     - The INP source is stepped with ``alter`` and no reset, so one draw lasts the whole
+       search. A second bisection in the same run must return the same offset. A seeded
+       run showed that under signoff a reset keeps the draw (seed 2 gave -40.75 mV before
+       and after a reset, and after alterparam with reset), so the case does not occur
+       there, but the bench no longer depends on it.
+     - Offset bench prints repeat_mv, row offset_repeat (40 samples at vcm_ratio 0.5 and
+       0.75).
+   * - C3
+     - Input latches opened at the falling edge while WWL could still be high, so a new
+       address or data could reach the array.
+     - serious
+     - A replica wordline path in control holds HOLD high until the replica has fallen.
+       The latches are transparent only while HOLD is low, and the write-driver enable
+       WDE is WE gated by HOLD.
+     - Pattern, words and decoder benches move ADDR, DIN, REN and WEN 1 ns after each
+       rising edge, while CLK is high.

@@ -1,0 +1,129 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD, VREF, EDGE = 1.2, 0.8, 0.1e-9
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4g} {value:.4g}" for time, value in points) + ")"
+
+
+def step(start, before, after, at):
+    return [(0, start), (at - EDGE / 2, before), (at + EDGE / 2, after)]
+
+
+def deck(reads):
+    """Stand-in macro nets for two reads at cycles 0 and 1 (rising edges at 5 and 25 ns).
+
+    Each read is (word, data, gaps, delays, wrong_bits): gaps[b] is the correct-side gap
+    of bit b at the SAE rise in volts, delays[b] the RWL-to-DOUT delay in seconds.
+    """
+    lines = ["read check on known waveforms", "VDD vdd 0 %g" % VDD, ".subckt stand_in vdd"]
+    lines.append("VREF vref 0 %g" % VREF)
+    sae = [(0, 0)]
+    for cycle in range(2):
+        rise = 5e-9 + 20e-9 * cycle
+        sae += [(rise + 1.9e-9, 0), (rise + 2.1e-9, VDD), (rise + 9.9e-9, VDD), (rise + 10.1e-9, 0)]
+    lines.append("VSAE sae 0 " + pwl(sae))
+    for word in sorted({read[0] for read in reads}):
+        points = [(0, 0)]
+        for cycle, read in enumerate(reads):
+            if read[0] == word:
+                rise = 5e-9 + 20e-9 * cycle
+                points += [(rise + 0.4e-9, 0), (rise + 0.6e-9, VDD), (rise + 10.4e-9, VDD), (rise + 10.6e-9, 0)]
+        lines.append(f"VRWL{word} rwl{word} 0 " + pwl(points))
+    for bit in range(16):
+        levels = [(0, VDD)]
+        for cycle, (word, data, gaps, delays, wrong) in enumerate(reads):
+            sense = 5e-9 + 20e-9 * cycle + 2e-9
+            want = data >> bit & 1
+            level = VREF + gaps[bit] if want else VREF - gaps[bit]
+            levels += [(sense - 1.5e-9, VDD), (sense - 0.5e-9, level), (sense + 8e-9, level), (sense + 9e-9, VDD)]
+        lines.append(f"VRBL{bit} rbl{bit} 0 " + pwl(levels))
+    lines.append(".ends")
+    lines.append("XM vdd stand_in")
+    for bit in range(16):
+        first = reads[0][1] >> bit & 1
+        state, points = 1 - first, []
+        for cycle, (word, data, gaps, delays, wrong) in enumerate(reads):
+            target = data >> bit & 1
+            if bit in wrong:
+                target = 1 - target
+            when = 5e-9 + 20e-9 * cycle + 0.5e-9 + delays[bit]
+            points.append((when, state, target))
+            state = target
+        wave = [(0, (1 - first) * VDD)]
+        for when, old, new in points:
+            wave += [(when - EDGE / 2, old * VDD), (when + EDGE / 2, new * VDD)]
+        lines.append(f"VDOUT{bit} dout{bit} 0 " + pwl(wave))
+    words = " ".join(str(read[0]) for read in reads)
+    datas = " ".join(str(read[1]) for read in reads)
+    check = (ROOT / "benches" / "read_check.inc").read_text()
+    lines += [".control", "tran 50p 45n", "compose reads values 0 1", f"compose addrs values {words}",
+              f"compose datas values {datas}", check, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, reads):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    path = tmp_path / "check.sp"
+    path.write_text(deck(reads))
+    text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path).stdout
+    figures = dict(re.findall(r"(?m)^(errors|margin_mv|access_ns) = (\S+)", text))
+    assert set(figures) == {"errors", "margin_mv", "access_ns"}, text[-2000:]
+    return {name: float(value) for name, value in figures.items()}
+
+
+def read(word, data, small_bit=None, small_gap=None, slow_bit=None, slow=None, wrong=()):
+    gaps = [0.3] * 16
+    delays = [1.0e-9] * 16
+    if small_bit is not None:
+        gaps[small_bit] = small_gap
+    if slow_bit is not None:
+        delays[slow_bit] = slow
+    for bit in wrong:
+        gaps[bit] = -0.1
+    return (word, data, gaps, delays, set(wrong))
+
+
+CHECKER, INVERSE = 0xAAAA, 0x5555
+
+
+# KNOWN ANSWERS, WORST IN EITHER READ
+@pytest.mark.parametrize("order", [0, 1])
+def test_known_margin_and_access(tmp_path, order):
+    first = read(0, CHECKER, small_bit=3, small_gap=0.12, slow_bit=15, slow=2.0e-9)
+    second = read(5, INVERSE, small_bit=12, small_gap=0.09, slow_bit=4, slow=1.4e-9)
+    reads = [first, second] if order == 0 else [second, first]
+    figures = run(tmp_path, reads)
+    assert figures["errors"] == 0
+    assert figures["margin_mv"] == pytest.approx(90, abs=2)
+    assert figures["access_ns"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_gap_on_the_zero_side(tmp_path):
+    reads = [read(0, CHECKER, small_bit=6, small_gap=0.05), read(5, INVERSE)]
+    assert run(tmp_path, reads)["margin_mv"] == pytest.approx(50, abs=2)
+
+
+# WRONG BIT
+def test_wrong_bit_counts_and_goes_negative(tmp_path):
+    figures = run(tmp_path, [read(0, CHECKER), read(5, INVERSE, wrong=[2])])
+    assert figures["errors"] == 1
+    assert figures["margin_mv"] == pytest.approx(-100, abs=2)
+    assert figures["access_ns"] > 8
+
+
+# MISSING INPUT
+def test_missing_net_fails(tmp_path):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    path = tmp_path / "check.sp"
+    path.write_text(deck(reads).replace("VRBL7 rbl7", "VRBL7 rbl7_cut"))
+    text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert "no such vector" in (text.stdout + text.stderr).lower() or "error" in (text.stdout + text.stderr).lower()
