@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading
-of the plan and the specification added cases C1 to C3. Each finding is kept here with
-the fix taken and the test or run that covers it. Status is what the current netlists
-and benches show.
+Findings R1 to R7 come from the design review of the Limnand architecture, made before
+design work by reading and arithmetic. A second reading of the architecture and the
+specification added cases C1 to C3. Each finding is kept here with the fix taken and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
