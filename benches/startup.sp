@@ -1,6 +1,6 @@
 limnand reference start-up and code-step time constant
 
-.param trim_code=16
+.include trim_code.inc
 .param ramp_time=1u
 .param hold_time=2.1u
 .param step_time=2.6u

@@ -86,3 +86,11 @@ def test_garbled_code_include_fails(tmp_path):
     include.write_text(".param trim_code=16\n.param trim_code=17\n")
     with pytest.raises(ValueError):
         record.trim_code(include)
+
+
+def test_no_deck_sets_its_own_code():
+    own = [path.name for path in (ROOT / "benches").glob("*") if path.name != "trim_code.inc"
+           and path.is_file() and ".param trim_code" in path.read_text()]
+    assert own == []
+    users = [path.name for path in (ROOT / "benches").glob("*.sp") if "trim_code" in path.read_text()]
+    assert all("trim_code.inc" in (ROOT / "benches" / name).read_text() for name in users)

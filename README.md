@@ -43,7 +43,7 @@ measured on the schematic, because the array is not drawn yet.
 | ripple, errors over eight phases | 0 bits | 0 | ss_hot |
 | array_leakage | 600 nA or less | 453.6 nA | ff_hot |
 | supply_current | 600 uA or less | 245.3 uA | tt |
-| reference_startup | 1000 ns or less | 48.7 ns (47.7 to 48.7 over all corners) | ss_hot |
+| reference_startup | 1000 ns or less | 48.9 ns (47.8 to 48.9 over all corners) | ss_hot |
 | model_margin_error | 15 mV or less | not built | |
 | bist_bench, bist_reset, bist_slack_slow, bist_slack_fast, bist_route | | not built | |
 | function_1v0_cold (stretch) | 0 bits | 0 | ss_hot, 1.0 V, 0 C |
@@ -63,6 +63,10 @@ The project's own rows:
 | dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | all five |
 | reference_tau | 15 ns or less | 13.8 ns | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | ff_hot |
+
+The startup bench first ran at code 16 in CI, before it was made to include the fixed
+code. Its figures above are from `signoff sim signoff/limnand.toml startup --corner C
+--samples 0` at code 15 for every corner (reference_tau unchanged at 13.8 ns, ss_hot).
 
 The trim sweep (`make trim`, tt, schematic) passes at every code, so its window is
 [0, 31] and code_mid is 15 (trim/record.csv). The window is clipped at both ends, which
@@ -133,8 +137,8 @@ hold time while CLK is still high.
 | Top | cells/limnand_macro.spice | Instances and the row wires (VREF, SAE, SAEB, PRE_N, WDE) |
 
 The control block has one port more than the Blocks table of the Limnand architecture,
-WDE, because the write drivers must
-release after the wordlines fall while WE itself drops with CLK. Wire loads are estimated
+WDE, because the write drivers must release after the wordlines fall while WE itself
+drops with CLK. Wire loads are estimated
 from a 3.5 by 2.6 um cell pitch with the tech LEF's capacitance per um (about 3.9 fF on
 every bitline and wordline) and will be removed from the array once it is drawn.
 
