@@ -1,42 +1,21 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from stand_in import run_bench
 
-# Stand-ins for the kit cells and the DAC, so that the deck's own measurement runs on a
-# transfer with known figures. The code is read from the D inputs, code 0 sits 100 mV
-# below VDD and the DAC rail carries exactly 40 uA.
-STAND_INS = """
-.subckt sg13g2_buf_2 X A VDD VSS
-R1 X A 1
-.ends
-.subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
-R1 INM VSS 1e12
-.ends
-.subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
+# The DAC stand-in reads the code from the D inputs, puts code 0 100 mV below VDD and
+# draws exactly 40 uA from its rail, so the deck's own measurement has known figures.
+DAC = """
 BCODE code VSS V = (V(D0) > 0.6 ? 1 : 0) + (V(D1) > 0.6 ? 2 : 0) + (V(D2) > 0.6 ? 4 : 0) + (V(D3) > 0.6 ? 8 : 0) + (V(D4) > 0.6 ? 16 : 0)
 BREF VREF VSS V = V(code) < 0.5 ? 1.1 : 1.1 - {first} - 0.014*(V(code) - 1) - {extra}*(V(code) > {late} - 0.5 ? 1 : 0) - {early_extra}*(V(code) > {early} - 0.5 ? 1 : 0)
 RLOAD VDD VSS 30k
-.ends
 """
 
 
 def run(tmp_path, first=0.02, extra=0.014, late=21, early_extra=0.0, early=5, cut=None):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    deck = (ROOT / "benches" / "dac.sp").read_text()
-    title, rest = deck.split("\n", 1)
-    stand_ins = STAND_INS.format(first=first, extra=extra, late=late, early_extra=early_extra, early=early)
-    text = "\n".join([title, ".param vdd=1.2", stand_ins, rest])
-    if cut:
-        text = text.replace(cut, "")
-    path = tmp_path / "dac.sp"
-    path.write_text(text)
-    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    dac = DAC.format(first=first, extra=extra, late=late, early_extra=early_extra, early=early)
+    out = run_bench(tmp_path, "dac", dac, cut)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)", out.stdout))
     return {name: float(value) for name, value in figures.items() if name.endswith(("_mv", "_ratio", "_ua"))}, out
 

@@ -1,0 +1,33 @@
+"""Run a bench deck in plain ngspice with stand-ins for the kit cells, the comparators and the DAC."""
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CELLS = """
+.subckt sg13g2_buf_2 X A VDD VSS
+R1 X A 1
+.ends
+.subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
+R1 INM VSS 1e12
+.ends
+"""
+
+
+def run_bench(tmp_path, bench, dac, cut=None):
+    """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    rest = rest.replace(".include trim_code.inc", ".param trim_code=15")
+    stand_in = f".subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS\n{dac.strip()}\n.ends\n"
+    text = "\n".join([title, ".param vdd=1.2", CELLS, stand_in, rest])
+    if cut:
+        assert cut in text
+        text = text.replace(cut, "")
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(text)
+    return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
