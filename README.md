@@ -64,10 +64,6 @@ The project's own rows:
 | reference_tau | 15 ns or less | 13.8 ns | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | ff_hot |
 
-The startup bench first ran at code 16 in CI, before it was made to include the fixed
-code. Its figures above are from `signoff sim signoff/limnand.toml startup --corner C
---samples 0` at code 15 for every corner (reference_tau unchanged at 13.8 ns, ss_hot).
-
 The trim sweep (`make trim`, tt, schematic) passes at every code, so its window is
 [0, 31] and code_mid is 15 (trim/record.csv). The window is clipped at both ends, which
 is on signoff/pending.
@@ -93,7 +89,7 @@ parallel on 8 cores, and the number of runs that CI makes:
 | startup | 0.7 min | 5 |
 | sense_range | 15 s | 5, and 5 more for the planted comparator fault |
 
-CI's wall time was 35 min on 8 cores (`.ci/run` from a clean clone with an empty HOME, SIGNOFF OPEN). The pattern and ripple benches are over their CPU budgets of 5 and 3
+CI's wall time was 34 min on 8 cores (`.ci/run` from a clean clone with an empty HOME, SIGNOFF OPEN). The pattern and ripple benches are over their CPU budgets of 5 and 3
 CPU-min, which is on signoff/pending.
 
 ## Commands
