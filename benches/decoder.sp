@@ -75,7 +75,8 @@ CW15 wwl15 0 20f
 * A cycle fails when its addressed wordline stays below 0.8 VDD or any other wordline
 * passes 0.2 VDD. The window runs from the rising edge to 2 ns past the falling edge.
 * release_ns is the least time from the addressed wordline falling below 0.1 VDD to the
-* latches opening or, in a write, the drivers releasing.
+* latches opening or, in a write, the drivers releasing. Its wordline is watched until
+* just before the next rising edge, so a late fall cannot hide past the window.
 .control
 save rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd wde xctl.gate
@@ -104,11 +105,12 @@ while k < 32
   end
   let errors = errors + (bad gt 0)
   let fall = start + 10n
+  let cycle = (time ge start) & (time lt start + 19n)
   if writing
-    let low = vecmax(time * (v(wwl$&word) gt 0.1*supply) * window)
+    let low = vecmax(time * (v(wwl$&word) gt 0.1*supply) * cycle)
     meas tran tdrive when v(wde)=$&half fall=1 from=$&fall
   else
-    let low = vecmax(time * (v(rwl$&word) gt 0.1*supply) * window)
+    let low = vecmax(time * (v(rwl$&word) gt 0.1*supply) * cycle)
     let tdrive = 1
   end
   meas tran topen when v(xctl.gate)=$&half rise=1 from=$&fall
