@@ -3,7 +3,8 @@ Design notes
 
 Failures met while bringing up the first-cut macro, each with its cause and the fix.
 Figures are schematic runs of ``signoff sim signoff/limnand.toml BENCH --corner C
---samples 0`` unless a note says otherwise.
+--samples 0``, or of copies of those decks run by hand with ``ngspice -b`` during
+bring-up, unless a note says otherwise.
 
 Array and bitline periphery
 ---------------------------
@@ -66,9 +67,11 @@ Macro benches
   minutes for 320 ns. The macro decks use a 0.5 ns step and let the error control
   shorten it at edges.
 - With ``reltol=1e-4`` one read pattern took about 18 CPU-min at tt. ``reltol=1e-3``
-  halves the Newton iterations (1163 against 2497 over the first 30 ns) and the pattern
-  now takes about 7 CPU-min, with the same errors, margin within 0.3 mV and access within
-  0.1 ns.
+  halves the Newton iterations (1163 against 2497 over the first 30 ns of the pattern
+  deck) and the pattern now takes about 7 CPU-min. At tt both gave 0 errors, but access
+  moved from 2.19 to 2.31 ns and idd_ua from 224 to 243, so the looser tolerance shifts
+  those figures by 5 to 9% (margin was not compared, as the first run's margin measure
+  failed). Both stay far inside their limits.
 - ``meas ... find v(a,b)`` inside ``.control`` gave "no such vector", so the read check
   finds RBL and VREF separately.
 - Setting the 256 storage nodes by ``.ic`` or ``.nodeset`` made the operating point three
