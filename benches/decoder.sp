@@ -71,61 +71,11 @@ CW13 wwl13 0 20f
 CW14 wwl14 0 20f
 CW15 wwl15 0 20f
 
-* SELECTION CHECK
-* A cycle fails when its addressed wordline stays below 0.8 VDD or any other wordline
-* passes 0.2 VDD. The window runs from the rising edge to 2 ns past the falling edge.
-* release_ns is the least time from the addressed wordline falling below 0.1 VDD to the
-* latches opening or, in a write, the drivers releasing. Its wordline is watched until
-* just before the next rising edge, so a late fall cannot hide past the window.
 .control
 save rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd wde xctl.gate
 tran 50p 650n
-let supply = vecmax(v(vdd))
-let half = 0.5*supply
-let errors = 0
-let release = 1
-let k = 0
-while k < 32
-  let start = 20n*k + 5n
-  let window = (time ge start) & (time lt start + 12n)
-  let word = floor(k/2)
-  let writing = (k - 2*word) eq 0
-  let bad = 0
-  let j = 0
-  while j < 16
-    let rpeak = vecmax(v(rwl$&j) * window)
-    let wpeak = vecmax(v(wwl$&j) * window)
-    let chosen = j eq word
-    let rwant = chosen & (1 - writing)
-    let wwant = chosen & writing
-    let bad = bad + (rwant & (rpeak lt 0.8*supply)) + ((1 - rwant) & (rpeak gt 0.2*supply))
-    let bad = bad + (wwant & (wpeak lt 0.8*supply)) + ((1 - wwant) & (wpeak gt 0.2*supply))
-    let j = j + 1
-  end
-  let errors = errors + (bad gt 0)
-  let fall = start + 10n
-  let cycle = (time ge start) & (time lt start + 19n)
-  if writing
-    let low = vecmax(time * (v(wwl$&word) gt 0.1*supply) * cycle)
-    meas tran tdrive when v(wde)=$&half fall=1 from=$&fall
-  else
-    let low = vecmax(time * (v(rwl$&word) gt 0.1*supply) * cycle)
-    let tdrive = 1
-  end
-  meas tran topen when v(xctl.gate)=$&half rise=1 from=$&fall
-  let first = topen
-  if tdrive lt first
-    let first = tdrive
-  end
-  let gap = first - low
-  if gap lt release
-    let release = gap
-  end
-  let k = k + 1
-end
-let release_ns = 1e9*release
-print errors release_ns
+.include decoder_check.inc
 .endc
 
 .end
