@@ -2,10 +2,15 @@
 * Needs the vectors reads (cycle numbers), addrs and datas (expected words), with the
 * first rising clock edge at 5 ns and a 20 ns period. DOUT is sampled 0.5 ns before the
 * falling edge. The gap is RBL - VREF at the SAE rise, signed so that positive is correct.
+* The kicks are the largest moves of a read-1 RBL and of VREF, from SAE at 10% of VDD to
+* 0.5 ns past the sense instant, taken from their levels at the 10% point.
 let half = 0.5*vecmax(v(vdd))
+let tenth = 0.1*vecmax(v(vdd))
 let errors = 0
 let margin = 10
 let access = 0
+let kick_rbl = 0
+let kick_vref = 0
 let r = 0
 while r < length(reads)
   let rise = 20n*reads[r] + 5n
@@ -17,6 +22,16 @@ while r < length(reads)
   meas tran tline when v(xm.rwl$&word)=$&half rise=1 from=$&rise
   meas tran tsense when v(xm.sae)=$&half rise=1 from=$&rise
   meas tran reference find v(xm.vref) at=$&tsense
+  meas tran tkick when v(xm.sae)=$&tenth rise=1 from=$&rise
+  let kicked = (time ge tkick) & (time le tsense + 0.5n)
+  meas tran vref_start find v(xm.vref) at=$&tkick
+  let moved = (v(xm.vref) - vref_start) * kicked
+  if vecmax(moved) gt abs(kick_vref)
+    let kick_vref = vecmax(moved)
+  end
+  if -vecmin(moved) gt abs(kick_vref)
+    let kick_vref = vecmin(moved)
+  end
   let b = 0
   while b < 16
     let want = floor(data/2^b) - 2*floor(data/2^(b+1))
@@ -24,6 +39,16 @@ while r < length(reads)
     let errors = errors + (got ne want)
     meas tran line find v(xm.rbl$&b) at=$&tsense
     let signed = (line - reference)*(2*want - 1)
+    if want
+      meas tran line_start find v(xm.rbl$&b) at=$&tkick
+      let moved = (v(xm.rbl$&b) - line_start) * kicked
+      if vecmax(moved) gt abs(kick_rbl)
+        let kick_rbl = vecmax(moved)
+      end
+      if -vecmin(moved) gt abs(kick_rbl)
+        let kick_rbl = vecmin(moved)
+      end
+    end
     if signed lt margin
       let margin = signed
     end
@@ -38,4 +63,7 @@ while r < length(reads)
 end
 let margin_mv = 1000*margin
 let access_ns = 1e9*access
+let kick_rbl_mv = 1000*kick_rbl
+let kick_vref_mv = 1000*kick_vref
 print errors margin_mv access_ns
+print kick_rbl_mv kick_vref_mv

@@ -17,14 +17,25 @@ def step(start, before, after, at):
     return [(0, start), (at - EDGE / 2, before), (at + EDGE / 2, after)]
 
 
-def deck(reads):
+def dip(level, depth, sense):
+    """A kick of depth volts that starts with the SAE edge and is gone 0.4 ns after the sense instant."""
+    return [(sense - 0.06e-9, level), (sense + 0.05e-9, level + depth), (sense + 0.4e-9, level)]
+
+
+def deck(reads, kicks=None, vref_kicks=None):
     """Stand-in macro nets for two reads at cycles 0 and 1 (rising edges at 5 and 25 ns).
 
     Each read is (word, data, gaps, delays, wrong_bits): gaps[b] is the correct-side gap
     of bit b at the SAE rise in volts, delays[b] the RWL-to-DOUT delay in seconds.
+    kicks[(cycle, bit)] and vref_kicks[cycle] add a dip or bump at the SAE rise.
     """
+    kicks, vref_kicks = kicks or {}, vref_kicks or {}
     lines = ["read check on known waveforms", "VDD vdd 0 %g" % VDD, ".subckt stand_in vdd"]
-    lines.append("VREF vref 0 %g" % VREF)
+    reference = [(0, VREF)]
+    for cycle in range(2):
+        if cycle in vref_kicks:
+            reference += dip(VREF, vref_kicks[cycle], 5e-9 + 20e-9 * cycle + 2e-9)
+    lines.append("VREF vref 0 " + pwl(reference))
     sae = [(0, 0)]
     for cycle in range(2):
         rise = 5e-9 + 20e-9 * cycle
@@ -43,7 +54,10 @@ def deck(reads):
             sense = 5e-9 + 20e-9 * cycle + 2e-9
             want = data >> bit & 1
             level = VREF + gaps[bit] if want else VREF - gaps[bit]
-            levels += [(sense - 1.5e-9, VDD), (sense - 0.5e-9, level), (sense + 8e-9, level), (sense + 9e-9, VDD)]
+            levels += [(sense - 1.5e-9, VDD), (sense - 0.5e-9, level)]
+            if (cycle, bit) in kicks:
+                levels += dip(level, kicks[(cycle, bit)], sense)
+            levels += [(sense + 8e-9, level), (sense + 9e-9, VDD)]
         lines.append(f"VRBL{bit} rbl{bit} 0 " + pwl(levels))
     lines.append(".ends")
     lines.append("XM vdd stand_in")
@@ -69,14 +83,18 @@ def deck(reads):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, reads):
+NAMES = {"errors", "margin_mv", "access_ns", "kick_rbl_mv", "kick_vref_mv"}
+
+
+def run(tmp_path, reads, **kicks):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     path = tmp_path / "check.sp"
-    path.write_text(deck(reads))
+    path.write_text(deck(reads, **kicks))
     text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path).stdout
-    figures = dict(re.findall(r"(?m)^(errors|margin_mv|access_ns) = (\S+)", text))
-    assert set(figures) == {"errors", "margin_mv", "access_ns"}, text[-2000:]
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)", text))
+    figures = {name: value for name, value in figures.items() if name in NAMES}
+    assert set(figures) == NAMES, text[-2000:]
     return {name: float(value) for name, value in figures.items()}
 
 
@@ -110,6 +128,31 @@ def test_known_margin_and_access(tmp_path, order):
 def test_gap_on_the_zero_side(tmp_path):
     reads = [read(0, CHECKER, small_bit=6, small_gap=0.05), read(5, INVERSE)]
     assert run(tmp_path, reads)["margin_mv"] == pytest.approx(50, abs=2)
+
+
+# KICKS
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_rbl_kick_in_either_read(tmp_path, order):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    depths = (-0.045, -0.020) if order == 0 else (-0.020, -0.045)
+    kicks = {(0, 1): depths[0], (1, 2): depths[1]}
+    figures = run(tmp_path, reads, kicks=kicks)
+    assert figures["kick_rbl_mv"] == pytest.approx(-45, abs=3)
+    assert figures["kick_vref_mv"] == pytest.approx(0, abs=1)
+
+
+def test_read_zero_kick_is_left_out(tmp_path):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    figures = run(tmp_path, reads, kicks={(0, 0): -0.080, (0, 3): 0.030})
+    assert figures["kick_rbl_mv"] == pytest.approx(30, abs=3)
+
+
+@pytest.mark.parametrize("first, second", [(-0.012, 0.007), (0.007, -0.012)])
+def test_vref_kick_keeps_its_sign(tmp_path, first, second):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    figures = run(tmp_path, reads, vref_kicks={0: first, 1: second})
+    assert figures["kick_vref_mv"] == pytest.approx(-12, abs=1.5)
+    assert figures["margin_mv"] == pytest.approx(300, abs=15)
 
 
 # WRONG BIT
