@@ -41,22 +41,58 @@ XWD15 D15 WDE WBL15 WBLB15 VDD VSS limnand_write_driver
 XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VDD VSS limnand_dac
 
 * SENSE COMPARATORS
-XSA0 RBL0 VREF SAE SAEB DOUT0 QB0 VDD VSS limnand_comparator
-XSA1 RBL1 VREF SAE SAEB DOUT1 QB1 VDD VSS limnand_comparator
-XSA2 RBL2 VREF SAE SAEB DOUT2 QB2 VDD VSS limnand_comparator
-XSA3 RBL3 VREF SAE SAEB DOUT3 QB3 VDD VSS limnand_comparator
-XSA4 RBL4 VREF SAE SAEB DOUT4 QB4 VDD VSS limnand_comparator
-XSA5 RBL5 VREF SAE SAEB DOUT5 QB5 VDD VSS limnand_comparator
-XSA6 RBL6 VREF SAE SAEB DOUT6 QB6 VDD VSS limnand_comparator
-XSA7 RBL7 VREF SAE SAEB DOUT7 QB7 VDD VSS limnand_comparator
-XSA8 RBL8 VREF SAE SAEB DOUT8 QB8 VDD VSS limnand_comparator
-XSA9 RBL9 VREF SAE SAEB DOUT9 QB9 VDD VSS limnand_comparator
-XSA10 RBL10 VREF SAE SAEB DOUT10 QB10 VDD VSS limnand_comparator
-XSA11 RBL11 VREF SAE SAEB DOUT11 QB11 VDD VSS limnand_comparator
-XSA12 RBL12 VREF SAE SAEB DOUT12 QB12 VDD VSS limnand_comparator
-XSA13 RBL13 VREF SAE SAEB DOUT13 QB13 VDD VSS limnand_comparator
-XSA14 RBL14 VREF SAE SAEB DOUT14 QB14 VDD VSS limnand_comparator
-XSA15 RBL15 VREF SAE SAEB DOUT15 QB15 VDD VSS limnand_comparator
+XSA0 RBL0 VREF SAE SAEB SAQ0 SAQB0 VDD VSS limnand_comparator
+XSA1 RBL1 VREF SAE SAEB SAQ1 SAQB1 VDD VSS limnand_comparator
+XSA2 RBL2 VREF SAE SAEB SAQ2 SAQB2 VDD VSS limnand_comparator
+XSA3 RBL3 VREF SAE SAEB SAQ3 SAQB3 VDD VSS limnand_comparator
+XSA4 RBL4 VREF SAE SAEB SAQ4 SAQB4 VDD VSS limnand_comparator
+XSA5 RBL5 VREF SAE SAEB SAQ5 SAQB5 VDD VSS limnand_comparator
+XSA6 RBL6 VREF SAE SAEB SAQ6 SAQB6 VDD VSS limnand_comparator
+XSA7 RBL7 VREF SAE SAEB SAQ7 SAQB7 VDD VSS limnand_comparator
+XSA8 RBL8 VREF SAE SAEB SAQ8 SAQB8 VDD VSS limnand_comparator
+XSA9 RBL9 VREF SAE SAEB SAQ9 SAQB9 VDD VSS limnand_comparator
+XSA10 RBL10 VREF SAE SAEB SAQ10 SAQB10 VDD VSS limnand_comparator
+XSA11 RBL11 VREF SAE SAEB SAQ11 SAQB11 VDD VSS limnand_comparator
+XSA12 RBL12 VREF SAE SAEB SAQ12 SAQB12 VDD VSS limnand_comparator
+XSA13 RBL13 VREF SAE SAEB SAQ13 SAQB13 VDD VSS limnand_comparator
+XSA14 RBL14 VREF SAE SAEB SAQ14 SAQB14 VDD VSS limnand_comparator
+XSA15 RBL15 VREF SAE SAEB SAQ15 SAQB15 VDD VSS limnand_comparator
+
+* OUTPUT BUFFERS
+* The SR latch is small to keep the offset free of the stored bit, so DOUT is buffered
+* and QB carries a matching buffer to keep the latch loads equal.
+XDO0 DOUT0 SAQ0 VDD VSS sg13g2_buf_2
+XDOB0 SPARE0 SAQB0 VDD VSS sg13g2_buf_2
+XDO1 DOUT1 SAQ1 VDD VSS sg13g2_buf_2
+XDOB1 SPARE1 SAQB1 VDD VSS sg13g2_buf_2
+XDO2 DOUT2 SAQ2 VDD VSS sg13g2_buf_2
+XDOB2 SPARE2 SAQB2 VDD VSS sg13g2_buf_2
+XDO3 DOUT3 SAQ3 VDD VSS sg13g2_buf_2
+XDOB3 SPARE3 SAQB3 VDD VSS sg13g2_buf_2
+XDO4 DOUT4 SAQ4 VDD VSS sg13g2_buf_2
+XDOB4 SPARE4 SAQB4 VDD VSS sg13g2_buf_2
+XDO5 DOUT5 SAQ5 VDD VSS sg13g2_buf_2
+XDOB5 SPARE5 SAQB5 VDD VSS sg13g2_buf_2
+XDO6 DOUT6 SAQ6 VDD VSS sg13g2_buf_2
+XDOB6 SPARE6 SAQB6 VDD VSS sg13g2_buf_2
+XDO7 DOUT7 SAQ7 VDD VSS sg13g2_buf_2
+XDOB7 SPARE7 SAQB7 VDD VSS sg13g2_buf_2
+XDO8 DOUT8 SAQ8 VDD VSS sg13g2_buf_2
+XDOB8 SPARE8 SAQB8 VDD VSS sg13g2_buf_2
+XDO9 DOUT9 SAQ9 VDD VSS sg13g2_buf_2
+XDOB9 SPARE9 SAQB9 VDD VSS sg13g2_buf_2
+XDO10 DOUT10 SAQ10 VDD VSS sg13g2_buf_2
+XDOB10 SPARE10 SAQB10 VDD VSS sg13g2_buf_2
+XDO11 DOUT11 SAQ11 VDD VSS sg13g2_buf_2
+XDOB11 SPARE11 SAQB11 VDD VSS sg13g2_buf_2
+XDO12 DOUT12 SAQ12 VDD VSS sg13g2_buf_2
+XDOB12 SPARE12 SAQB12 VDD VSS sg13g2_buf_2
+XDO13 DOUT13 SAQ13 VDD VSS sg13g2_buf_2
+XDOB13 SPARE13 SAQB13 VDD VSS sg13g2_buf_2
+XDO14 DOUT14 SAQ14 VDD VSS sg13g2_buf_2
+XDOB14 SPARE14 SAQB14 VDD VSS sg13g2_buf_2
+XDO15 DOUT15 SAQ15 VDD VSS sg13g2_buf_2
+XDOB15 SPARE15 SAQB15 VDD VSS sg13g2_buf_2
 
 * WIRE LOADS
 * Lines that run the width of the comparator row, about 60 um of Metal2 each.
