@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/limnand.toml
 CODES := $(shell seq -s, 0 31)
+CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 
-.PHONY: run test netlists trim
+.PHONY: run test netlists trim gds crossings
 
 # Read pattern at tt, schematic
 run:
@@ -11,17 +12,45 @@ run:
 	cat build/signoff/limnand.sim.pattern/spec/table.md
 
 # CI
-test:
+test: gds
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	$(PYTHON) layout/rules.py build/gds/limnand_array.gds build/gds/limnand_precharge.gds
+	mkdir -p build/logs
+	$(SIGNOFF) run signoff/limnand_array.toml > build/logs/limnand_array.txt 2>&1 & \
+	$(SIGNOFF) run $(CONFIG) > build/logs/limnand.txt 2>&1; models=$$?; \
+	wait $$!; analog=$$?; \
+	cat build/logs/limnand_array.txt build/logs/limnand.txt; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	test $$models -eq 0 -a $$analog -eq 0
+
+# Drawn array and precharge row
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/limnand_array.py build/gds/limnand_array.gds
+	$(PYTHON) layout/limnand_precharge.py build/gds/limnand_precharge.gds
 
 # Generated netlist
 netlists:
 	$(PYTHON) cells/gen_array.py
 	$(PYTHON) benches/gen_leakage_meas.py
+	$(PYTHON) benches/gen_presets.py
 
 # Reference code sweep at tt; commit trim/record.csv and set benches/trim_code.inc to its code_mid
 trim:
 	mkdir -p build/trim
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_code=$(CODES) --out build/trim/sim | tee build/trim/sweep.txt
 	$(PYTHON) trim/record.py build/trim/sweep.txt trim/record.csv
+
+# Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for bench in dac startup sense_range decoder leakage read_short; do \
+	  $(SIGNOFF) sim crossings/limnand_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
+	    || echo "signoff sim exited $$?" >> build/crossings/$$bench.txt; \
+	done
+	$(SIGNOFF) sim crossings/limnand_crossings.toml offset --corner $(CROSSINGS) --samples 1 \
+	  --out build/crossings/offset > build/crossings/offset.txt 2>&1 \
+	  || echo "signoff sim exited $$?" >> build/crossings/offset.txt
+	$(PYTHON) crossings/record.py build/crossings crossings/record.md
