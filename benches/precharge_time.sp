@@ -63,9 +63,11 @@ let supply = vecmax(v(vdd))
 let half = 0.5*supply
 let top = 0.95*supply
 meas tran tstart when v(pre_n)=$&half fall=1
+* A bitline that never reaches 95% keeps tdone at 1 s.
 let last = 0
 let column = 0
 while column < 16
+  let tdone = 1
   meas tran tdone when v(rbl$&column)=$&top rise=1 from=$&tstart
   if tdone gt last
     let last = tdone

@@ -3,7 +3,8 @@ Design review
 
 Findings R1 to R7 come from the design review of the Limnand architecture, made before
 design work by reading and arithmetic. A second reading of the architecture and the
-specification added cases C1 to C3. Each finding is kept here with the fix taken and the
+specification added cases C1 to C3. R8 to R12 come from the review of the extended plan
+(layout, model, BIST and CI time), also by reading. Each finding is kept here with the fix taken and the
 test or run that covers it.
 
 .. list-table::
@@ -91,3 +92,36 @@ test or run that covers it.
        WDE is WE gated by HOLD.
      - Pattern, words and decoder benches move ADDR, DIN, REN and WEN 1 ns after each
        rising edge, while CLK is high.
+   * - R8
+     - BIST registers change ADDR, DIN, REN and WEN 0.2 to 0.4 ns after the rising edge,
+       inside the macro's 1 ns hold, so every compare is one word off.
+     - serious
+     - Falling-edge launch in the BIST, and the macro's window in the flow's SDC.
+     - Rows bist_slack_slow and bist_slack_fast. The BIST is not built yet (signoff/pending).
+   * - R9
+     - The drawn cells' configuration had no locked limits file of its own name, so its
+       lock check would fail on every run.
+     - serious
+     - signoff/limnand_array.toml includes the locked signoff/limnand_array.limits.toml.
+     - Lock check of both configurations.
+   * - R10
+     - CI at the first cut's run costs would reach about 256 CPU-min with the model,
+       layout and mismatch runs, 49 to 74 min of wall time against an aim of 30.
+     - serious
+     - KLU for every deck, the ripple bench reads preset words without an operating point,
+       faults aim at rows held at one corner, mismatch samples are capped.
+     - The README's run-time table, from the CI run. CI time stays on signoff/pending
+       until it is inside 30 min.
+   * - R11
+     - The model held VREF only near the fixed code and offset at one common mode, so it
+       could not give the BIST its 32-code window.
+     - serious
+     - Whole DAC transfer, offset, kick and history at 0.5 and 0.75 VDD in the model.
+     - Rows model_bist. The model is not built yet (signoff/pending).
+   * - R12
+     - The precharge row had no ties of its own, so judged alone its NMOS fail LU.b and
+       its PMOS sit in a floating NWell.
+     - serious
+     - A ptap strip to VSS and an ntap strip to VDD along the precharge row.
+     - DRC and LVS of limnand_precharge in signoff/limnand_array.toml, and layout/rules.py
+       on both drawn cells, whose tests include N+ with no ptap.
