@@ -4,7 +4,7 @@ CONFIG := signoff/limnand.toml
 CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 
-.PHONY: run test netlists trim gds crossings
+.PHONY: run test netlists trim gds plots crossings
 
 # Read pattern at tt, schematic
 run:
@@ -28,6 +28,11 @@ gds:
 	mkdir -p build/gds
 	$(PYTHON) layout/limnand_array.py build/gds/limnand_array.gds
 	$(PYTHON) layout/limnand_precharge.py build/gds/limnand_precharge.gds
+
+# Pictures of the drawn cells in doc/
+plots: gds
+	$(PYTHON) layout/plot.py build/gds/limnand_array.gds doc/limnand_array.png
+	$(PYTHON) layout/plot.py build/gds/limnand_precharge.gds doc/limnand_precharge.png
 
 # Generated netlist
 netlists:

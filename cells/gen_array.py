@@ -14,10 +14,6 @@ ACCESS = "w=0.20u l=0.13u"     # write access, 3.5x the pull-up at sf_cold
 READ_DRIVER = "w=0.40u l=0.13u"
 READ_ACCESS = "w=0.20u l=0.13u"
 
-# Estimated wire loads in fF, 42 um of Metal2 a bitline and 56 um of Metal1 a wordline
-BITLINE_FF = 42 * 0.093
-WORDLINE_FF = 56 * 0.069
-
 
 def bus(name: str, width: int) -> str:
     return " ".join(f"{name}{i}" for i in range(width))
@@ -53,13 +49,6 @@ def netlist() -> str:
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines += bitcell(r, c)
-    lines += ["", "* WIRE LOADS"]
-    for c in range(COLUMNS):
-        for line in ("WBL", "WBLB", "RBL"):
-            lines.append(f"C{line}{c} {line}{c} VSS {BITLINE_FF:.2f}f")
-    for r in range(ROWS):
-        for line in ("WWL", "RWL"):
-            lines.append(f"C{line}{r} {line}{r} VSS {WORDLINE_FF:.2f}f")
     lines += [".ends limnand_array", ""]
     return "\n".join(lines)
 
