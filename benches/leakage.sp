@@ -1,5 +1,9 @@
 Limnand array standby leakage, three data patterns
 
+* KLU stops at the first time point on the extracted array, whose coupling capacitors join
+* lines that the ammeters hold at VDD, so this deck keeps the SPARSE solver.
+.option sparse
+
 VSUP VDD 0 {vdd}
 VGND VSS 0 0
 
