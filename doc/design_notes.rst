@@ -76,7 +76,25 @@ Macro benches
   finds RBL and VREF separately.
 - Setting the 256 storage nodes by ``.ic`` or ``.nodeset`` made the operating point three
   times slower (150 s against 45 s), so reads alone from preset words cost as much as the
-  whole pattern. The ripple bench runs the whole pattern under ripple instead.
+  whole pattern. The first ripple bench ran the whole pattern under ripple, 7.4 to 8.0
+  CPU-min a phase.
+- The ripple bench now presets every storage node, the bitlines and VREF and starts the
+  transient with ``uic``, so there is no operating point at all. Eight reads after two idle
+  cycles took 3.7 CPU-min a phase (ss_hot, schematic array). Four reads after one idle
+  cycle (words 0, 5, 15, 10, so every column reads a 0 and a 1 in both halves of the ripple
+  period) take 2.0 CPU-min on the schematic array and 2.4 on the extracted one
+  (``signoff sim signoff/limnand.toml ripple --corner ss_hot --samples 0``), with 0 errors.
+- ngspice picks SPARSE unless told otherwise. With ``klu`` in the options the short read
+  took 110 s against 201 s at tt, with the same errors, margin and access (one run each,
+  side by side, schematic array), so every deck now uses KLU.
+- With the extracted array KLU stopped the leakage deck at the first time point
+  ("Timestep too small" on an ammeter branch). The extracted coupling capacitors join
+  lines that the ammeters hold at VDD. The deck passes with SPARSE (450.9 nA at ff_hot)
+  and also under KLU without the coupling capacitors, so the two leakage decks set
+  ``.option sparse`` after the header.
+- DOUT was the SR latch's own node, driven by 0.3 um devices, so the user's load slowed
+  the latch and loaded Q and QB unequally. Each DOUT is now an sg13g2_buf_2, and QB drives a
+  second buf_2 with its output open so that both latch nodes carry the same gate load.
 
 Trim
 ----
@@ -86,3 +104,24 @@ Trim
   both ends and code_mid = 15 comes from the DAC's range. The plan expected the read-1
   edge near code 0, but the DAC's top gap came out at 219 mV rather than about 150 mV.
   The decks use code 15 and the clipped window stays on the pending list.
+
+Layout of the array and precharge row
+-------------------------------------
+
+- A shared VDDA rail on the row edge left no room for the read stack's VSS at a 3.5 um
+  pitch. Both row edges now carry VSS (mirrored rows share them), the read stack takes its
+  VSS from the upper edge, and VDDA runs on Metal2 over each column's NWell strip, joined by
+  Metal1 in the tie rows. A separate read column would have made the cell about 4.0 um wide.
+- RBL first ran 0.1 um closer to WBL and carried 17.9 fF. Moving it out took RBL to
+  15.3 fF (7.5 fF of it to WBL) and WBL from 21.4 to 17.8 fF (``signoff extract
+  signoff/limnand_array.toml limnand_array``).
+- The extracted line loads are about four times the 3.9 fF that the schematic estimated
+  (RBL 15.3, WBL 17.8, WBLB 13.0, WWL 17.6 and RWL 15.8 fF). The short read at tt moved from
+  a 492.6 mV margin and 2.50 ns access to 489.5 mV and 2.46 ns (``signoff sim
+  signoff/limnand.toml read_short --corner tt --samples 0``, schematic array against
+  extracted). The RBL kick there is 40.8 mV, where the pattern on the schematic array
+  gave 57.6 mV, because the drawn bitline carries more capacitance.
+- The kit's DRC deck cannot check NW.b1 between the array's VDDA well and the precharge
+  row's VDD well, because its connectivity runs through transistor channels and takes the
+  two supplies as one net. The precharge row keeps its well 1.80 um above its lower edge,
+  1.85 um from the array's well when placed on the array's top edge.
