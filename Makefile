@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/limnand.toml
 CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
+CROSSING_BENCHES := dac startup sense_range offset decoder leakage read_short
 
 .PHONY: run test netlists trim gds plots crossings
 
@@ -46,16 +47,15 @@ trim:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_code=$(CODES) --out build/trim/sim | tee build/trim/sweep.txt
 	$(PYTHON) trim/record.py build/trim/sweep.txt trim/record.csv
 
-# Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md
+# Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md.
+# CROSSING_BENCHES narrows a rerun after a block changes; the record takes the last run of each.
 crossings:
-	rm -rf build/crossings
 	mkdir -p build/crossings
-	for bench in dac startup sense_range decoder leakage read_short; do \
-	  $(SIGNOFF) sim crossings/limnand_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	for bench in $(CROSSING_BENCHES); do \
+	  samples=0; [ $$bench = offset ] && samples=1; \
+	  rm -rf build/crossings/$$bench; \
+	  $(SIGNOFF) sim crossings/limnand_crossings.toml $$bench --corner $(CROSSINGS) --samples $$samples \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
 	    || echo "signoff sim exited $$?" >> build/crossings/$$bench.txt; \
 	done
-	$(SIGNOFF) sim crossings/limnand_crossings.toml offset --corner $(CROSSINGS) --samples 1 \
-	  --out build/crossings/offset > build/crossings/offset.txt 2>&1 \
-	  || echo "signoff sim exited $$?" >> build/crossings/offset.txt
 	$(PYTHON) crossings/record.py build/crossings crossings/record.md
