@@ -125,3 +125,238 @@ Layout of the array and precharge row
   row's VDD well, because its connectivity runs through transistor channels and takes the
   two supplies as one net. The precharge row keeps its well 1.80 um above its lower edge,
   1.85 um from the array's well when placed on the array's top edge.
+
+Comparator offset
+-----------------
+
+The offset bench bisects INP against INM three times in one run, so every pass sees
+the same mismatch draw. Each pass takes 9 steps over +-128 mV (0.5 mV resolution), and
+each step is two SAE cycles, of which the first reads a preset bit and the second decides.
+Passes 1 and 2 follow a read-0 and pass 3 follows a read-1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_mv``
+     - INP - INM at the trip point after a read-0 (row comparator_offset)
+   * - ``repeat_mv``
+     - Difference of passes 1 and 2 (row offset_repeat)
+   * - ``offset_after_one_mv``
+     - INP - INM at the trip point after a read-1
+   * - ``history_mv``
+     - ``offset_after_one_mv - offset_mv``
+
+A search that ends at the edge of its range, or a transient run that stops before 13 ns,
+prints an error and no figures. A sample costs about 10 s of CPU (12.9 CPU-min for the 80
+samples at tt). tests/test_offset_measure.py runs the control section against a
+behavioural comparator with a known trip point and a known step after a read-1.
+
+Bench settling
+~~~~~~~~~~~~~~
+
+- The preset used to end 1.5 ns before the measured SAE rise. Through the 20 kOhm source
+  the bitline settles with a time constant of 0.65 to 0.8 ns, so INP was still 14 to
+  19 mV below its level when SAE rose (nominal devices, tt). The preset now ends at
+  2.5 ns, the first SAE pulse is 2 ns long and the second SAE rise is at 8 ns, so INP is
+  within 0.2 mV of its level after either preset.
+- With the old timing a read-1 preset moves the trip point by -25.8 mV at 0.5 VDD and
+  -18.4 mV at 0.75 VDD against a read-0 preset, and with INP settled by +0.25 and
+  +0.75 mV (nominal devices, tt, original sizes). The history of about 10 mV noted above
+  cannot be told apart from the settling, and the comparator's own term is below 1 mV.
+- With the settled bench the original sizes give a sigma of 7.13 and 11.66 mV (was 7.10
+  and 11.17), mean offsets of -4.3 and -33.5 mV (was +8.3 and -22.7) and a mean history
+  of 0.2 and 0.9 mV, at 0.5 and 0.75 VDD.
+
+Mismatch in the kit
+~~~~~~~~~~~~~~~~~~~
+
+- The kit's sg13_lv_nmos and sg13_lv_pmos wrappers (sg13g2_moslv_mod_mismatch.lib, taken
+  in by the mos_*_mismatch sections of cornerMOSlv.lib) draw four agauss values per
+  device: delvto with 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over sqrt(W L), factuo with
+  0.5 or 0.33 % um, and absolute spreads of 4 nm on W and 2 nm on L. ``mm_ok=0`` on an
+  instance turns its draws off.
+- ``mm_ok=0`` skips the agauss calls, so every later device receives another draw. For
+  the split we used a scratch copy of the wrapper that multiplies each deviation by a
+  flag, so the other devices keep the draws of the full run (sample 22 at 0.75 VDD gives
+  the same -2.25 mV as the signoff run).
+- The 2 nm spread of L counts more than the area rule suggests. On down_p it changes the
+  gate capacitance of the drive gate, and on short devices the current. One nm on the
+  drive PMOS (2.0/0.25 um) moves the trip point by 1.2 mV at 0.75 VDD.
+
+Where the offset comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the 40 seeds with mismatch on one device group only (tt, original sizes, on the
+bench before the settling fix, 8 steps over +-64 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sigma at 0.5 VDD (mV)
+     - Sigma at 0.75 VDD (mV)
+   * - Input NMOS
+     - MI0B, MI1B
+     - 5.10
+     - 5.94
+   * - Input PMOS
+     - MI0D, MI1D
+     - 0.54
+     - 0.37
+   * - SAE stack
+     - MI0A, MI1A, MI0C, MI1C
+     - 0.46
+     - 3.92
+   * - Drive gates
+     - I2, I3
+     - 3.96
+     - 5.17
+   * - Core
+     - I4, I5
+     - 1.86
+     - 3.80
+   * - Output latch
+     - I6, I7
+     - 0.13
+     - 0.27
+   * - Bench cells only
+     -
+     - 0.00
+     - 0.22
+   * - All
+     -
+     - 7.10
+     - 11.17
+
+- The groups add up sample by sample (residual 0.6 and 1.0 mV), but their sum of squares
+  is below the total because in these 40 draws the groups happen to be correlated.
+- Per device, from the linear model described under sizing attempts (settled bench),
+  the largest terms at 0.75 VDD are the input NMOS threshold (5.3 mV), the SAE NMOS MI0A
+  threshold (4.1 mV), the drive PMOS MI2D length (3.5 mV) and threshold (2.9 mV), and
+  the core tail MI4B threshold (3.2 mV). At 0.5 VDD they are the input NMOS threshold
+  (5.0 mV) and the SAEB PMOS MI2C (2.4 mV from its length, 1.9 mV from its threshold).
+- At 0.75 VDD the input NMOS is about 0.65 V above threshold, so a 1 % imbalance in
+  current or in the capacitance on down_p is worth about 3.5 mV. The input NMOS is in its
+  linear region by the time the drive gate trips, so the SAE NMOS above it shares the
+  control of the current. At 0.5 VDD the race has not finished when SAEB falls (tt), and
+  the forced completion lets the SAEB PMOS decide in part.
+
+Kick
+~~~~
+
+The kick is the peak INP excursion from its level just before the second SAE rise, up
+and down, with INP at VREF and nominal devices, and the systematic trip point is found
+with an 11-step search (0.125 mV). Both come from a copy of the offset bench run by hand
+at tt. The original sizes give 27.8 mV up and 28.6 mV down at 0.5 VDD, 52.95 mV up and
+29.2 mV down at 0.75 VDD, and trip points of -6.1 and -35.3 mV. A wider SAE NMOS, more
+gate on down_p, or a longer or weaker input NMOS all raise the upward kick.
+
+Sizing attempts
+~~~~~~~~~~~~~~~
+
+Candidates were ranked first by a linear model: the trip-point shift of each device per
+10 mV of threshold, 1 % of factuo and 10 nm of W and L (nominal, tt), applied to the draws
+of the 40 seeds read back from the devices. It gave 6.98 and 11.58 mV for the original
+sizes and 6.78 and 11.37 mV for attempt 1, close to the signoff runs, but 10.65 mV at
+0.75 VDD for attempt 2, which came out at 9.29 mV. Sigma is from ``signoff sim
+signoff/limnand.toml offset --corner tt -j 2`` (40 samples at each vcm_ratio), tau from
+``signoff sim signoff/limnand.toml startup --corner ss_hot --samples 0`` and sense_range
+from ``signoff sim signoff/limnand.toml sense_range --corner
+tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes (um)
+     - Sigma 0.5 / 0.75 VDD (mV)
+     - Kick up / down, 0.5 VDD (mV)
+     - Kick up / down, 0.75 VDD (mV)
+     - Trip 0.5 / 0.75 VDD (mV)
+     - Tau ss_hot (ns)
+     - sense_range errors
+   * - Original
+     - 7.13 / 11.66
+     - 27.80 / 28.63
+     - 52.95 / 29.21
+     - -6.1 / -35.3
+     - 13.81
+     - 0
+   * - 1: MI0C, MI1C 0.3/0.13; core NMOS 3.0/0.5
+     - 6.83 / 11.42
+     - 27.27 / 28.47
+     - 52.86 / 27.11
+     - -5.4 / -34.9
+     - 13.81
+     - 0
+   * - 2: as 1, with MI0A, MI1A 2.4/0.13; MI0D, MI1D 2.4/0.5; MI2B, MI3B 1.6/0.4; MI2D,
+       MI3D 5.0/0.3
+     - 6.70 / 9.29
+     - 28.51 / 19.88
+     - 49.25 / 36.61
+     - -4.6 / -30.3
+     - 13.86
+     - 16 at ss_hot and sf_cold
+   * - 3: as 2, with MI0D, MI1D back at 1.2/1.0
+     - 6.33 / 9.22
+     - 29.33 / 24.05
+     - 55.28 / 26.19
+     - -6.4 / -36.6
+     - 13.81
+     - 0
+
+- Attempt 1 grows the core NMOS fourfold in area, which carries up to a third of their
+  threshold mismatch to the input at 0.75 VDD, and narrows the SAE PMOS so that less SAE
+  charge reaches down_p. The larger core alone raised the 0.75 VDD kick in the offset
+  bench by 0.02 mV, and the narrow SAE PMOS takes it back below the original. Sigma at
+  0.75 VDD falls only from 11.66 to 11.42 mV. In the read pattern (``signoff sim
+  signoff/limnand.toml pattern --corner tt,ss_hot --samples 0 -j 2``, extracted array and
+  precharge row) the RBL kick rises from 41.41 to 41.64 mV at tt and from 33.54 to
+  33.77 mV at ss_hot, the supply current from 270 to 310 uA at tt, and the access time
+  from 2.48 to 2.57 ns at tt and from 3.86 to 3.95 ns at ss_hot, with the margin
+  unchanged. It is rejected on the RBL kick, and the 0.24 mV would not pay for the
+  current in any case. Growing the core further (4.0/0.6) loads drive_p and, in the
+  linear model, raises the share of the drive PMOS instead.
+- Attempt 2 aims at the SAE NMOS and the drive PMOS, and takes up their kick with a wider,
+  shorter input PMOS of the same area, whose overlap pulls INP down as down_p falls. It
+  reaches 9.29 mV but fails sense_range at code 31 at ss_hot and sf_cold. The input PMOS
+  is four times stronger and holds down_p up at low common mode, which moves the band
+  described below onto VREF at code 31.
+- Attempt 3 keeps the input PMOS of the original. sense_range passes and sigma is
+  9.22 mV, but the kick in the offset bench rises by 2.3 mV at 0.75 VDD and by 0.7 mV at
+  0.5 VDD, and the trip point moves 1.3 mV further towards a 1. It is rejected on the
+  kick and is still above 9 mV. The read pattern was not run for attempts 2 and 3.
+
+The goal of 9 mV at both common modes is not reached with the kick held at today's level,
+and the original sizes stay. At 0.75 VDD sigma is held by the input NMOS (about 6 mV with
+its W and L spread, its area bounded by the VREF time constant), the SAE NMOS (about 4 mV)
+and the drive PMOS (about 5 mV), and the last two set the kick through their size and
+their load on down_p. Attempt 3 shows that about 2.3 mV more kick at 0.75 VDD takes
+sigma from 11.7 to 9.2 mV. On the settled bench the original sizes give offset means of -4.3 and -33.5 mV
+and a history term with a mean of 0.23 and 0.88 mV (sigma 0.25 and 0.27 mV, largest 0.5
+and 1.5 mV) at 0.5 and 0.75 VDD. Sigma at 0.75 VDD is now 11.66 mV against the 12 mV
+limit.
+
+One comparator draws 6.9 and 10.5 fF times VDD from SAE as it rises and 15.0 and 16.1 fF
+from SAEB as it falls, at 0.5 and 0.75 VDD. Fifteen times these loads is 100 to 160 fF on
+SAE and about 230 fF on SAEB, against 95 and 56 fF in the offset bench. We have not
+compared the bench's SAEB edge with the macro's.
+
+Slow-corner band at low common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- At ss_hot and sf_cold the race at low common mode does not finish before SAEB falls, and
+  over a narrow band (two steps of 0.01 VDD in our runs) the forced completion ignores
+  the input. No trip point lies within +-128 mV and Q keeps its power-up value, even
+  through the preset.
+- With the original sizes the band is at 0.46 to 0.47 VDD at ss_hot and 0.48 to 0.49 VDD at
+  sf_cold, while VREF at code 31 is 0.479 and 0.502 VDD (sense_range bench). Attempt 1
+  moves both bands about 0.01 VDD lower. Below the band the trip point rises steeply
+  (+26 mV at 0.44 VDD, ss_hot, original sizes).
+- These are nominal runs of a copy of the offset bench at the corner's process, supply and
+  temperature, with the bench's CSAE and CSAEB. With 150 and 230 fF in their place the
+  band at sf_cold moved 0.01 VDD lower and stayed. No row covers the band, because
+  sense_range checks code 31 only, and mismatch or a DAC bottom nearer the row's 0.4 VDD
+  would reach it.
