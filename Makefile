@@ -48,11 +48,12 @@ trim:
 	$(PYTHON) trim/record.py build/trim/sweep.txt trim/record.csv
 
 # Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md.
-# CROSSING_BENCHES narrows a rerun after a block changes; the record takes the last run of each.
+# The offset runs two seeds, the fewest that signoff takes. CROSSING_BENCHES narrows a rerun
+# after a block changes, and the record takes the last run of each.
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  samples=0; [ $$bench = offset ] && samples=1; \
+	  samples=0; [ $$bench = offset ] && samples=2; \
 	  rm -rf build/crossings/$$bench; \
 	  $(SIGNOFF) sim crossings/limnand_crossings.toml $$bench --corner $(CROSSINGS) --samples $$samples \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \

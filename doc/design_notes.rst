@@ -47,7 +47,9 @@ Sense comparator
 - The offset followed the previous read. Latch devices of stdcell size loaded the core
   differently for each stored bit and moved the trip point by about 11 mV at 0.75 VDD.
   The latch devices are now 0.3/0.13 um, and the offset bench reads a 0 before every
-  bisection step. About 10 mV of the effect remains.
+  bisection step. The 10 mV that seemed to remain was later traced to the bench's own
+  bitline settling (section Comparator offset), and the comparator's history term is
+  below 1 mV.
 - When SAE rises, the input NMOS channel charge kicks a 20 kOhm, 18 fF bitline by 30 to
   50 mV. This moves the trip point by -25 to -35 mV at 0.75 VDD, always towards reading
   a 1. A larger input PMOS (1.2/1.0 um) couples the other way and took about 10 mV off.
@@ -56,6 +58,35 @@ Sense comparator
   finished when SAEB forced completion, and sense_range gave 16 errors at tt, ss_hot and
   sf_cold. One dlygate4sd3 (about 430 ps at tt, 640 ps at ss_hot) gives 0, and control
   uses the same cell.
+- At the crossing ss_cold (ss, 1.08 V, 0 C) sense_range gives 16 errors at code 31, where
+  VREF is 0.507 V (``make crossings``). The input NMOS sits near threshold there, the race
+  has not finished when SAEB falls, and the forced completion decides without the input.
+  A longer SAE to SAEB window mends it but costs offset at 0.75 VDD, because at tt the
+  forced completion also cuts the race short of part of the core and drive-gate mismatch
+  (``signoff sim signoff/limnand.toml offset --corner tt``, 40 samples, and the crossing
+  sense_range at ss_cold, sf_cold and ss_hot):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - SAE to SAEB
+       - Sigma 0.5 / 0.75 VDD (mV)
+       - sense_range errors at ss_cold
+     * - dlygate4sd3
+       - 7.13 / 11.66
+       - 16
+     * - dlygate4sd3 and dlygate4sd1
+       - not run / 12.45
+       - 8
+     * - dlygate4sd3 and dlygate4sd2
+       - not run / 12.47
+       - 0
+     * - two dlygate4sd3
+       - 4.90 / 12.53
+       - 0
+
+  Every longer window misses the specification's 12 mV, so control keeps one dlygate4sd3
+  and the ss_cold case stays on signoff/pending.
 - In an ngspice control section ``let x = a > b`` is taken as output redirection, so no
   decision was compared and the bench reported 64 errors. Comparisons use ``gt`` and
   ``lt``.
@@ -360,3 +391,27 @@ Slow-corner band at low common mode
   band at sf_cold moved 0.01 VDD lower and stayed. No row covers the band, because
   sense_range checks code 31 only, and mismatch or a DAC bottom nearer the row's 0.4 VDD
   would reach it.
+- The crossings then showed the band reaching code 31 at ss, 1.08 V and 0 C (16 errors in
+  sense_range). A longer SAE to SAEB window removes it there but raises sigma at 0.75 VDD
+  past 12 mV (section Sense comparator), so the window stays and the case is on
+  signoff/pending.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block at the five crossings on the
+schematic (record in crossings/record.md, 8.9 min of wall time and 42 CPU-min on 8 cores).
+The DAC, reference start-up, decoder, leakage and the short read of the macro meet their
+rows at all five; the short read's margin is 433 to 534 mV. Three cases fail:
+
+- sense_range at ss, 1.08 V and 0 C (the low common mode band, section Slow-corner band at
+  low common mode).
+- The offset bench at the same crossing and 0.5 VDD: sample 1 has no trip point within
+  +-128 mV, the same band seen under mismatch.
+- The offset bench at ff, 1.32 V and 0 C, 0.75 VDD, sample 1: the transient stops with
+  'Timestep too small' on the internal node of the bench's SAE input buffer at 1.39 ns,
+  under gear and KLU. Copies run by hand give -51.75 mV with a largest step of 20 ps and
+  -54.25 mV with trapezoidal integration; SPARSE and a largest step of 50 ps stop at the
+  same point. The bench is unchanged, because a 20 ps step costs about a third more CPU in
+  every sample of CI, and the case is on signoff/pending. The two methods differ by five
+  bisection steps, so the integration error of the bench at this corner is a few mV.

@@ -23,7 +23,9 @@ test or run that covers it.
      - Input NMOS 0.98 um2 (1.4/0.7 um), input PMOS 1.2 um2 (1.2/1.0 um), I2 and I3
        above minimum, SAE on the upper NMOS.
      - Row comparator_offset (offset bench, 40 samples at vcm_ratio 0.5 and 0.75).
-       Status in the README results table.
+       Status in the README results table. The pattern and short read benches print the
+       RBL and VREF kick at the sense instant (kick_rbl_mv, kick_vref_mv), which is on
+       signoff/pending as kickback.
    * - R2
      - A trim sweep in CI costs about 160 CPU-min, and an offset ramp about 1 CPU-min a
        sample.
@@ -108,7 +110,8 @@ test or run that covers it.
      - CI at the first cut's run costs would reach about 256 CPU-min with the model,
        layout and mismatch runs, 49 to 74 min of wall time against an aim of 30.
      - serious
-     - KLU for every deck, the ripple bench reads preset words without an operating point,
+     - KLU for every deck but the two leakage decks (SPARSE, on which KLU stops on the
+       extracted array), the ripple bench reads preset words without an operating point,
        faults aim at rows held at one corner, mismatch samples are capped.
      - The README's run-time table, from the CI run. CI time stays on signoff/pending
        until it is inside 30 min.
