@@ -7,8 +7,8 @@ CROSSING_BENCHES := dac startup sense_range offset decoder leakage read_short
 
 .PHONY: run test netlists trim gds plots crossings
 
-# Read pattern at tt, schematic
-run:
+# Read pattern at tt on the extracted array and precharge row
+run: gds
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --samples 0
 	cat build/signoff/limnand.sim.pattern/spec/table.md
 

@@ -134,7 +134,10 @@ Trim
   margin 230 mV at code 0 and 603 mV near code 27, so the window [0, 31] is clipped at
   both ends and code_mid = 15 comes from the DAC's range. The plan expected the read-1
   edge near code 0, but the DAC's top gap came out at 219 mV rather than about 150 mV.
-  The decks use code 15 and the clipped window stays on the pending list.
+  The decks use code 15. The clipped window is a property of the design rather than an
+  unmet figure: every code reads at tt, code 0 still leaves a read-1 gap of 230 mV, and
+  code_mid is set by the DAC's range, not by a read edge. The sweep was made on the
+  schematic array before it was drawn and has not been repeated on the extracted one.
 
 Layout of the array and precharge row
 -------------------------------------
@@ -399,8 +402,10 @@ Slow-corner band at low common mode
 Crossings
 ---------
 
-``make crossings`` runs the shortest bench of each block at the five crossings on the
-schematic (record in crossings/record.md, 8.9 min of wall time and 42 CPU-min on 8 cores).
+``make crossings`` runs the shortest bench of each block at the five crossings (record in
+crossings/record.md, 8.9 min of wall time and 42 CPU-min on 8 cores). The leakage and
+short read benches simulate the extracted array and precharge row, the others the
+schematic.
 The DAC, reference start-up, decoder, leakage and the short read of the macro meet their
 rows at all five; the short read's margin is 433 to 534 mV. Three cases fail:
 

@@ -23,83 +23,156 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
   +-------v-------+   +-----v-----------------+    |
   | write drivers |   | NAND comparators x16  |<---+ SAE, SAEB, VREF
   +---------------+   +-----+-----------------+
-                            | DOUT[15:0]
+                            | SAQ[15:0] -> sg13g2_buf_2 -> DOUT[15:0]
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), made by
-CI's `signoff run signoff/limnand.toml` (`make test`) at the corner given, at the fixed
-trim code 15. The rows that the specification holds on the extracted array are still
-measured on the schematic, because the array is not drawn yet.
+Every figure below comes from one CI run, `.ci/run` on a clean clone with an empty HOME
+(`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
+signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The benches
+that hold the array (pattern, words, ripple, read_short, leakage) simulate the extracted
+netlists of the drawn array and precharge row inside the schematic periphery; signoff
+labels these rows "met on the schematic" because the periphery is not drawn. The other
+benches (offset, sense_range, dac, startup, decoder) hold no drawn cell and run on the
+schematic. Verdicts: SIGNOFF OPEN for limnand (23 of 29 spec items passed; the
+other 6 are rows not built yet, all on signoff/pending), SIGNOFF PASS for limnand_array.
 
-| Row | Limit | Result | Corner |
-|---|---|---|---|
-| function_tt, pattern errors | 0 bits | 0 | tt |
-| function, pattern errors | 0 bits | 0 at every corner | tt, ss_hot, ff_hot, sf_cold, fs_hot |
-| read_margin | 80 mV or more | 407.4 mV (tt 491.9, ss_hot 436.4, ff_hot 516.1, fs_hot 558.3) | sf_cold |
-| read_access | 8 ns or less | 3.72 ns (tt 2.40, ff_hot 1.99, sf_cold 2.78, fs_hot 2.26) | ss_hot |
-| comparator_offset, sigma of 40 samples | 12 mV or less | 7.10 mV at 0.5 VDD, 11.17 mV at 0.75 VDD | tt |
-| ripple, errors over eight phases | 0 bits | 0 | ss_hot |
-| array_leakage | 600 nA or less | 453.6 nA | ff_hot |
-| supply_current | 600 uA or less | 245.3 uA | tt |
-| reference_startup | 1000 ns or less | 48.9 ns (47.8 to 48.9 over all corners) | ss_hot |
-| model_margin_error | 15 mV or less | not built | |
-| bist_bench, bist_reset, bist_slack_slow, bist_slack_fast, bist_route | | not built | |
-| function_1v0_cold (stretch) | 0 bits | 0 | ss_hot, 1.0 V, 0 C |
-| bit_error_rate (stretch) | 1e-9 or less | not built | |
+| Row | Limit | Result | Netlist | Corner |
+|---|---|---|---|---|
+| function_tt, pattern errors | 0 bits | 0 | extracted array | tt |
+| function, pattern errors | 0 bits | 0 at every corner | extracted array | tt, ss_hot, ff_hot, sf_cold, fs_hot |
+| read_margin | 80 mV or more | 406.5 mV (tt 489.3, ss_hot 435.4, ff_hot 510.2, fs_hot 554.1) | extracted array | sf_cold |
+| read_access | 8 ns or less | 3.86 ns (tt 2.48, ff_hot 2.07, sf_cold 2.88, fs_hot 2.34) | extracted array | ss_hot |
+| comparator_offset, sigma of 40 samples | 12 mV or less | 7.13 mV at 0.5 VDD, 11.66 mV at 0.75 VDD | schematic | tt |
+| ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
+| array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
+| supply_current | 600 uA or less | 269.7 uA | extracted array | tt |
+| reference_startup | 1000 ns or less | 48.9 ns (47.8 to 48.9 over all corners) | schematic | ss_hot |
+| model_margin_error | 15 mV or less | not built | | |
+| bist_bench, bist_reset, bist_slack_slow, bist_slack_fast, bist_route | | not built | | |
+| function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
+| bit_error_rate (stretch) | 1e-9 or less | not built | | |
+
+The drawn cells (signoff/limnand_array.toml): DRC and LVS clean for both cells, with the
+kit's deck (density and antenna rules not run); array_leakage 450.9 nA at ff_hot on the
+extracted array alone; precharge_time, RBL from ground to 95% of VDD through the drawn
+precharge row loaded by the extracted array and 16 comparator inputs, 1.08 ns at ss_hot
+(0.55 to 1.08 ns over tt, ss_hot, ff_hot and sf_cold) against 2 ns. layout/rules.py
+measures the two kit rules that the deck does not judge: the largest distance from N+ to
+a ptap is 10.95 um in the array and 0.60 um in the precharge row (LU.b, 20 um), and the
+only wide line, in the array, keeps 0.225 um on Metal1 (0.22 um).
 
 The project's own rows:
 
-| Row | Limit | Result | Corner |
-|---|---|---|---|
-| decoder_select, cycles with a wrong wordline | 0 | 0 at every corner | all five |
-| latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.29 ns (up to 0.65) | ff_hot |
-| words_distinct, 16 distinct words written and read | 0 bits | 0 | tt |
-| offset_repeat, second bisection against the first | 0.5 mV or less | 0 in every sample | tt |
-| sense_range, 16 comparators on one VREF | 0 errors | 0 at every corner | all five |
-| dac_top_gap, VDD - VREF at code 0 | 150 mV or more | 170.4 mV (up to 265.3) | sf_cold |
-| dac_step, largest step with VREF at or below VDD - 120 mV | 30 mV or less | 25.3 mV | fs_hot |
-| dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | all five |
-| reference_tau | 15 ns or less | 13.8 ns | ss_hot |
-| leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | ff_hot |
+| Row | Limit | Result | Netlist | Corner |
+|---|---|---|---|---|
+| decoder_select, cycles with a wrong wordline | 0 | 0 at every corner | schematic | all five |
+| decoder_select_tt, the same at one corner, aimed at by the decoder fault | 0 | 0 | schematic | tt |
+| latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.29 ns (up to 0.65) | schematic | ff_hot |
+| words_distinct, 16 distinct words written and read | 0 bits | 0 | extracted array | tt |
+| read_short_errors, 8 mismatch samples of the whole macro | 0 bits | 0 in every sample | extracted array | tt |
+| read_short_margin, 8 mismatch samples | 80 mV or more | 487.9 mV (up to 490.3) | extracted array | tt |
+| offset_repeat, second bisection against the first | 0.5 mV or less | 0 in every sample | schematic | tt |
+| sense_range, 16 comparators on one VREF | 0 errors | 0 at every corner | schematic | all five |
+| sense_range_mismatch, 10 mismatch samples | 0 errors | 0 in every sample | schematic | tt |
+| dac_top_gap, VDD - VREF at code 0 | 150 mV or more | 170.4 mV (up to 265.3) | schematic | sf_cold |
+| dac_step, largest step with VREF at or below VDD - 120 mV | 30 mV or less | 25.3 mV | schematic | fs_hot |
+| dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | schematic | all five |
+| reference_tau | 15 ns or less | 13.8 ns | schematic | ss_hot |
+| leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
 
-The trim sweep (`make trim`, tt, schematic) passes at every code, so its window is
-[0, 31] and code_mid is 15 (trim/record.csv). The window is clipped at both ends, which
-is on signoff/pending.
+The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant: a
+read-1 RBL rises by 41.4 mV at tt and by 21.6 to 62.4 mV over the corners (62.4 at ff_hot),
+and VREF moves by -19.9 to +16.2 mV. The plan allowed 20 mV on the bitline; every margin
+is still above 400 mV, and the kick is on signoff/pending.
 
-Two faults are planted in copies of the design: a comparator whose INP half has SAE and
-INP swapped on its NMOS stack, aimed at sense_range, and a decoder whose high predecode
-takes A0 for A2, aimed at decoder_select. CI catches both (faults, 2 of 2 items passed).
+The offset bench also bisects after a read-1: the comparator's history term has a mean of
+0.23 and 0.88 mV, and at most 0.5 and 1.5 mV, over the 40 samples at 0.5 and 0.75 VDD. Offset sigma
+stays above the plan's 9 mV after three recorded sizing attempts (doc/design_notes.rst,
+section Comparator offset), and that is on signoff/pending.
+
+Three faults are planted in copies of the design: a comparator whose INP half has SAE and
+INP swapped on its NMOS stack (fails sense_range), a decoder whose high predecode takes A0
+for A2 (fails decoder_select_tt), and a bitcell whose Via1 from the read access drain lands
+on the WBL track instead of RBL (fails LVS of limnand_array). CI catches all three.
+
+### Crossings
+
+`make crossings` (once, outside CI, 8.9 min wall on 8 cores; the extracted array and
+precharge row in the leakage and read_short benches, the schematic elsewhere) runs the
+dac, startup, sense_range, offset (two samples), decoder, leakage and read_short benches at
+ss, 1.08 V, 0 C; ff, 1.08 V, 85 C; ff, 1.32 V, 0 C; ss MOS with bcs passives; and ff MOS
+with wcs passives. The record is crossings/record.md. Every row is met there except
+three cases, all on signoff/pending: sense_range gives 16 errors at code 31 at ss, 1.08 V,
+0 C; the offset bench finds no trip point for one sample at 0.5 VDD there; and one offset
+run at ff, 1.32 V, 0 C stops with a time step too small. The short read of the whole macro
+reads without error at all five, with margins of 433 to 534 mV.
 
 ### Run time
 
-CPU time of one run, read from the run folders of the CI run above with eight runs in
-parallel on 8 cores, and the number of runs that CI makes:
+Elapsed time of each ngspice run in the CI run above, from the creation of its log to its
+last write (one thread a run; the two configurations ran side by side on 8 cores, so a run
+may have waited for a core, and these are upper bounds of its CPU time):
 
-| Bench | One run | Runs in CI |
-|---|---|---|
-| pattern | 6.7 to 8.4 min | 6 (five corners and the stretch row) |
-| ripple | 7.4 to 8.0 min | 8 phases at ss_hot |
-| words | 13.1 min | 1 |
-| decoder | 3.3 to 3.6 min | 5, and 5 more for the planted decoder fault |
-| offset | 5 to 9 s | 80 samples |
-| dac | 1.0 min | 5 |
-| leakage, leakage_load | 1.0 min | 1 each |
-| startup | 0.7 min | 5 |
-| sense_range | 15 s | 5, and 5 more for the planted comparator fault |
+| Configuration | Bench | Runs | One run | All runs |
+|---|---|---|---|---|
+| limnand | pattern | 6 (five corners and the stretch row) | 5.5 to 6.4 min | 36.4 min |
+| limnand | offset | 80 (40 samples at two common modes) | 8 to 18 s | 14.5 min |
+| limnand | ripple | 8 phases at ss_hot | 1.8 to 2.0 min | 15.0 min |
+| limnand | decoder | 5 | 2.7 to 2.9 min | 13.8 min |
+| limnand | read_short | 8 mismatch samples | 1.6 to 1.8 min | 13.4 min |
+| limnand | words | 1 | 10.2 min | 10.2 min |
+| limnand | dac | 5 | 52 to 57 s | 4.6 min |
+| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 12 to 15 s | 3.5 min |
+| limnand | startup | 5 | 36 to 40 s | 3.2 min |
+| limnand | leakage, leakage_load | 1 each | 1.4, 1.5 min | 2.9 min |
+| limnand | decoder fault | 1 | 2.8 min | 2.8 min |
+| limnand | sense_range fault | 5 | 11 to 16 s | 1.1 min |
+| limnand_array | precharge_time | 4 | 1.2 to 1.6 min | 5.4 min |
+| limnand_array | leakage | 1 | 2.4 min | 2.4 min |
 
-CI's wall time was 34 min on 8 cores (`.ci/run` from a clean clone with an empty HOME, SIGNOFF OPEN). The pattern and ripple benches are over their CPU budgets of 5 and 3
-CPU-min, which is on signoff/pending.
+CI's wall time was 21 min 34 s (1294 s; 121 CPU-min of user time) on the developer machine
+with 8 cores, inside the aim of 30 min. The limnand sign-off took 1106 s for its rows and
+167 s for its faults; limnand_array took 148 s for its rows and 16 s for DRC, LVS and
+extraction. The pattern bench is still above its budget of 5 CPU-min a run, which is on
+signoff/pending; ripple (3 a phase) and read_short (2) are within theirs.
+
+## Layout
+
+The array and the precharge row are drawn by klayout.db scripts under the kit's ordinary
+logic rules (`make gds`, build/gds/). The rest of the macro is not drawn yet.
+
+| Cell | Area | Per bit | Drawn in |
+|---|---|---|---|
+| limnand_array, 16 x 16 8T cells with tie rows at the top, middle and bottom | 2643.3 um2 (57.40 x 46.05 um) | 10.3 um2 | layout/limnand_array.py |
+| limnand_precharge, 16 precharge PMOS, keepers and their inverters, ptap and ntap strips | 350.18 um2 (56.48 x 6.20 um) | | layout/limnand_precharge.py |
+| The kit's RM_IHPSG13_1P_256x8, its smallest compiled SRAM, whole macro with periphery | 17,547 um2 (74.10 x 236.80 um) for 2048 bits | 8.57 um2 | the macro's datasheet in the kit, Area line of its title block |
+
+Areas are signoff's CELL.area_um2 from the CI run above. The 8T cell is 3.5 x 2.6 um
+(9.1 um2), placed 16 by 16 with mirrored rows; wordlines run on Metal3, bitlines and VDDA
+on Metal2. The kit's macro includes its decoder, sense and I/O, so its figure is set beside
+the bare array only to show the scale; Limnand's own periphery is not drawn.
+
+![Drawn 16 x 16 array](doc/limnand_array.png)
+
+![Drawn precharge row](doc/limnand_precharge.png)
+
+Extracted line loads (`signoff extract signoff/limnand_array.toml limnand_array`): RBL
+15.3 fF, WBL 17.8 fF, WBLB 13.0 fF, WWL 17.6 fF, RWL 15.8 fF, about four times the 3.9 fF
+that the schematic had estimated.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make run` | Read pattern at tt on the schematic, then prints its table |
-| `make test` | CI: the project's pytest tests, `signoff run signoff/limnand.toml`, then signoff/pending |
+| `make test` | CI: builds the GDS, runs the project's pytest tests and layout/rules.py, then `signoff run` of signoff/limnand_array.toml and signoff/limnand.toml in parallel, then prints signoff/pending |
+| `make run` | Draws the GDS, runs the read pattern at tt on the extracted array, then prints its table |
+| `make gds` | Draws the array and the precharge row into build/gds/ |
+| `make plots` | Writes the two layout pictures in doc/ |
+| `make crossings` | Shortest bench of each block at the five crossings, written to crossings/record.md |
 | `make trim` | 32-code reference sweep at tt, written to trim/record.csv |
-| `make netlists` | Rewrites the generated array netlist (cells/limnand_array.spice) |
+| `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc and the preset includes |
 
 The project needs the `signoff` command installed on the machine. Only its last line
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
@@ -109,10 +182,10 @@ signoff/pending.
 
 Each column has an 8T cell stack with a single-ended read bitline. While CLK is low the
 input latches are transparent, every RBL is precharged, WBL and WBLB are held high and
-the comparators are in reset with DOUT held. At the rising edge the latches close and the
-decoder raises one read or one write wordline. In a read, SAE rises five
+the comparators are in reset with their outputs held. At the rising edge the latches close
+and the decoder raises one read or one write wordline. In a read, SAE rises five
 sg13g2_dlygate4sd3 cells after the gated read enable, and each comparator sets its SR
-latch (DOUT = 1 for RBL above VREF). SAEB falls one more dlygate4sd3 later and forces
+latch (SAQ = 1 for RBL above VREF). SAEB falls one more dlygate4sd3 later and forces
 every core to finish. REN with WEN is a write, and DOUT keeps the last read.
 
 The falling edge is ordered by a replica of the wordline path in control (the same
@@ -121,22 +194,31 @@ the replica has fallen, and only then does precharge return, do the input latche
 and does the write-driver enable WDE drop. Inputs may therefore change right after the
 hold time while CLK is still high.
 
-| Block | File | First-cut sizing |
+| Block | File | Sizing |
 |---|---|---|
-| Array | cells/limnand_array.spice (from cells/gen_array.py) | Pull-up 0.15/0.30, pull-down 0.30/0.13, write access 0.20/0.13, read driver 0.40/0.13, read access 0.20/0.13 (um) |
-| Precharge | cells/limnand_precharge.spice | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
+| Array | cells/limnand_array.spice (from cells/gen_array.py), drawn by layout/limnand_array.py | Pull-up 0.15/0.30, pull-down 0.30/0.13, write access 0.20/0.13, read driver 0.40/0.13, read access 0.20/0.13 (um) |
+| Precharge | cells/limnand_precharge.spice, drawn by layout/limnand_precharge.py | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
 | Write driver | cells/limnand_write_driver.spice | PMOS hold WBL and WBLB high, NMOS stacks of 0.6/0.13 pull one low with WDE |
 | Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
 | Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 1.4/0.7 (0.98 um2), input PMOS 1.2/1.0, SAE on the upper NMOS |
 | Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
 | Control | cells/limnand_control.spice | sg13g2 latches, enable gating, SAE and SAEB delays, wordline replica |
-| Top | cells/limnand_macro.spice | Instances and the row wires (VREF, SAE, SAEB, PRE_N, WDE) |
+| Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE) and the DOUT buffers |
 
-The control block has one port more than the Blocks table of the Limnand architecture,
-WDE, because the write drivers must release after the wordlines fall while WE itself
-drops with CLK. Wire loads are estimated
-from a 3.5 by 2.6 um cell pitch with the tech LEF's capacitance per um (about 3.9 fF on
-every bitline and wordline) and will be removed from the array once it is drawn.
+The drawn cells carry no estimated wire load in their schematics; every bench simulates
+their extracted netlists. The row wires outside them keep estimated loads from a 3.5 um
+column pitch and the tech LEF's capacitance per um. The control block has one port more
+than the Blocks table of the Limnand architecture, WDE, because the write drivers must
+release after the wordlines fall while WE itself drops with CLK.
+
+### Trim window
+
+The trim sweep (`make trim`, tt, on the schematic array before it was drawn) reads without
+error at every code from 0 to 31 (trim/record.csv). The window is therefore clipped at both
+ends and code_mid = 15 is set by the DAC's range, not by a read edge. The margin is 230 mV
+at code 0, where VREF sits 220 mV below VDD, and peaks at 602 mV at code 27. This is a
+property of the design: the plan expected a read-1 edge near code 0, but the DAC's top gap
+came out at about 220 mV rather than 150 mV. Every bench uses code 15.
 
 ## Macro ports
 
@@ -145,5 +227,5 @@ every bitline and wordline) and will be removed from the array once it is drawn.
 | CLK | in | 50 MHz clock, rising edge starts the access |
 | ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
 | TRIM[4:0] | in | Fixed reference code, static |
-| DOUT[15:0] | out | Last read word |
+| DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2 (the kit's Liberty gives it a max_capacitance of 0.6 pF); the comparator's SR latch drives only that buffer, and its other output an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
 | VDD, VDDA, VSS | supply | Periphery, array cells, ground |
