@@ -7,10 +7,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CELLS = """
+# Kit buffers as wires, for benches whose enables or inputs pass through them.
+WIRE_BUFFERS = """
 .subckt sg13g2_buf_2 X A VDD VSS
 R1 X A 1
 .ends
+.subckt sg13g2_buf_8 X A VDD VSS
+R1 X A 1
+.ends
+"""
+
+CELLS = WIRE_BUFFERS + """
 .subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
 R1 INM VSS 1e12
 .ends
@@ -19,8 +26,6 @@ R1 INM VSS 1e12
 
 def run_bench(tmp_path, bench, dac, cut=None):
     """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     rest = rest.replace(".include trim_code.inc", ".param trim_code=15")
     stand_in = f".subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS\n{dac.strip()}\n.ends\n"
@@ -28,6 +33,13 @@ def run_bench(tmp_path, bench, dac, cut=None):
     if cut:
         assert cut in text
         text = text.replace(cut, "")
-    path = tmp_path / f"{bench}.sp"
+    return ngspice(tmp_path, text, f"{bench}.sp")
+
+
+def ngspice(tmp_path, text, name="deck.sp", timeout=300):
+    """Write TEXT to tmp_path/NAME and run it in batch ngspice there; no ngspice fails the test."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    path = tmp_path / name
     path.write_text(text)
-    return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=timeout, cwd=tmp_path)

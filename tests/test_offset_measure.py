@@ -1,11 +1,8 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from stand_in import ROOT, WIRE_BUFFERS, ngspice
 
 # STAND-IN CELLS
 # Buffers are wires and the delay gate is an RC of 0.3 ns, so SAEB falls about
@@ -14,13 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # known step when Q held a 1 as SAE rose, which is the history term that the
 # bench reports. From STALL_T on, a source with no solution stops the transient
 # run, after the decision has been made.
-CELLS = """
-.subckt sg13g2_buf_2 X A VDD VSS
-R1 X A 1
-.ends
-.subckt sg13g2_buf_8 X A VDD VSS
-R1 X A 1
-.ends
+CELLS = WIRE_BUFFERS + """
 .subckt sg13g2_dlygate4sd3_1 X A VDD VSS
 R1 X A 1k
 C1 X VSS 0.3p
@@ -54,8 +45,6 @@ FIGURES = ("offset_mv", "repeat_mv", "offset_after_one_mv", "history_mv")
 
 def run(tmp_path, trip_mv, history_mv=0.0, vcm_ratio=0.5, stall_ns=1e6, cut=None, paste=""):
     """benches/offset.sp at 1.2 V around a stand-in comparator with a trip point of trip_mv."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
     title, rest = (ROOT / "benches" / "offset.sp").read_text().split("\n", 1)
     cells = CELLS.replace("TRIP_V", f"{trip_mv / 1000:.6f}").replace("HISTORY_V", f"{history_mv / 1000:.6f}")
     cells = cells.replace("STALL_T", f"{stall_ns * 1e-9:.4g}")
@@ -64,9 +53,7 @@ def run(tmp_path, trip_mv, history_mv=0.0, vcm_ratio=0.5, stall_ns=1e6, cut=None
         assert cut in text
         text = text.replace(cut, paste)
     text = text.replace("\n.end\n", f"\n.param vcm_ratio={vcm_ratio}\n.end\n")
-    path = tmp_path / "offset.sp"
-    path.write_text(text)
-    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    out = ngspice(tmp_path, text, "offset.sp")
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)", out.stdout) if name in FIGURES}
     return figures, out.stdout + out.stderr
 

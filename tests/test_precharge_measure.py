@@ -1,22 +1,13 @@
 import math
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from stand_in import ROOT, WIRE_BUFFERS, ngspice
 
 # Each bitline charges from VDD through its own resistor into 20 fF once PRE_N is low, so it
 # reaches 95% of VDD ln(20) time constants after the PRE_N edge.
-CELLS = """
-.subckt sg13g2_buf_8 X A VDD VSS
-R1 X A 1
-.ends
-.subckt sg13g2_buf_2 X A VDD VSS
-R1 X A 1
-.ends
+CELLS = WIRE_BUFFERS + """
 .subckt sg13g2_inv_1 Y A VDD VSS
 R1 Y VSS 1
 .ends
@@ -37,16 +28,13 @@ def precharge(taus_ns):
 
 
 def run(tmp_path, taus_ns, cut=None):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
     title, rest = (ROOT / "benches" / "precharge_time.sp").read_text().split("\n", 1)
     rest = "\n".join(line for line in rest.splitlines() if not line.startswith(".include $ROOT"))
     if cut:
         assert cut in rest
         rest = rest.replace(cut, "")
     text = "\n".join([title, ".param vdd=1.2", CELLS.format(ports=ARRAY_PORTS), precharge(taus_ns), rest])
-    (tmp_path / "precharge.sp").write_text(text)
-    out = subprocess.run(["ngspice", "-b", "precharge.sp"], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    out = ngspice(tmp_path, text, "precharge.sp", timeout=120)
     found = re.findall(r"(?m)^rise_ns = (\S+)", out.stdout)
     return (float(found[0]) if found else None), out
 
