@@ -4,8 +4,19 @@
 * falling edge. The gap is RBL - VREF at the SAE rise, signed so that positive is correct.
 * The kicks are the largest moves of a read-1 RBL and of VREF, from SAE at 10% of VDD to
 * 0.5 ns past the sense instant, taken from their levels at the 10% point.
+* A let that names a missing vector fails and leaves the count short, and a measure
+* that finds no edge leaves its time at 0, before the read; either prints an error and
+* no figures.
 let half = 0.5*vecmax(v(vdd))
 let tenth = 0.1*vecmax(v(vdd))
+let present = 0
+let b = 0
+while b < 16
+  let present = present + (length(v(dout$&b)) gt 0) + (length(v(xm.rbl$&b)) gt 0)
+  let b = b + 1
+end
+let present = present + (length(v(xm.vref)) gt 0) + (length(v(xm.sae)) gt 0)
+let missing = present ne 34
 let errors = 0
 let margin = 10
 let access = 0
@@ -19,10 +30,16 @@ while r < length(reads)
   let late = (time ge sample - 1n) & (time le sample)
   let word = addrs[r]
   let data = datas[r]
+  let tline = 0
+  let tsense = 0
+  let tkick = 0
   meas tran tline when v(xm.rwl$&word)=$&half rise=1 from=$&rise
   meas tran tsense when v(xm.sae)=$&half rise=1 from=$&rise
-  meas tran reference find v(xm.vref) at=$&tsense
   meas tran tkick when v(xm.sae)=$&tenth rise=1 from=$&rise
+  if (tline lt rise) | (tsense lt rise) | (tkick lt rise)
+    let missing = 1
+  end
+  meas tran reference find v(xm.vref) at=$&tsense
   let kicked = (time ge tkick) & (time le tsense + 0.5n)
   meas tran vref_start find v(xm.vref) at=$&tkick
   let moved = (v(xm.vref) - vref_start) * kicked
@@ -65,5 +82,9 @@ let margin_mv = 1000*margin
 let access_ns = 1e9*access
 let kick_rbl_mv = 1000*kick_rbl
 let kick_vref_mv = 1000*kick_vref
-print errors margin_mv access_ns
-print kick_rbl_mv kick_vref_mv
+if missing
+  echo Error: the read check lacks a vector or an edge, so it gives no figures
+else
+  print errors margin_mv access_ns
+  print kick_rbl_mv kick_vref_mv
+end

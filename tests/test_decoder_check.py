@@ -1,11 +1,8 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from stand_in import ROOT, ngspice
 VDD, EDGE = 1.2, 20e-12
 
 
@@ -45,18 +42,16 @@ def deck(release=None, drive=None, extra=None, missing=None, skip=None):
     for net, points in waves.items():
         if net != missing:
             lines.append(f"V{net} {net} 0 " + pwl(points))
-    lines += ["VWDE wde 0 " + pwl(wde), ".subckt stand_in", "VGATE gate 0 " + pwl(gate), ".ends", "XCTL stand_in"]
+    if missing != "wde":
+        lines.append("VWDE wde 0 " + pwl(wde))
+    lines += [".subckt stand_in", "VGATE gate 0 " + pwl(gate), ".ends", "XCTL stand_in"]
     check = (ROOT / "benches" / "decoder_check.inc").read_text()
     lines += [".control", "tran 10p 650n", check, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run(tmp_path, text):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    path = tmp_path / "check.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    result = ngspice(tmp_path, text, "check.sp", timeout=120)
     return result, dict(re.findall(r"(?m)^(errors|release_ns) = (\S+)", result.stdout))
 
 
@@ -103,7 +98,13 @@ def test_missing_addressed_wordline_counts(tmp_path):
 
 
 # MISSING INPUT
-def test_missing_vector_fails(tmp_path):
-    result, found = run(tmp_path, deck(missing="wwl7"))
-    text = (result.stdout + result.stderr).lower()
-    assert "no such vector" in text or "error" in text
+@pytest.mark.parametrize("missing", ["wwl7", "rwl0", "wde"])
+def test_missing_vector_fails(tmp_path, missing):
+    result, found = run(tmp_path, deck(missing=missing))
+    assert not found and "Error: the selection check lacks" in result.stdout
+
+
+def test_latches_that_never_open_fail(tmp_path):
+    # The last cycle's gate opens 100 ns after its wordline falls, past the end of the run.
+    result, found = run(tmp_path, deck(release={31: 100e-9}))
+    assert not found and "Error: the selection check lacks" in result.stdout

@@ -1,11 +1,8 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from stand_in import ROOT, ngspice
 VDD, VREF, EDGE = 1.2, 0.8, 0.1e-9
 
 
@@ -87,11 +84,7 @@ NAMES = {"errors", "margin_mv", "access_ns", "kick_rbl_mv", "kick_vref_mv"}
 
 
 def run(tmp_path, reads, **kicks):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    path = tmp_path / "check.sp"
-    path.write_text(deck(reads, **kicks))
-    text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path).stdout
+    text = ngspice(tmp_path, deck(reads, **kicks), "check.sp", timeout=120).stdout
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)", text))
     figures = {name: value for name, value in figures.items() if name in NAMES}
     assert set(figures) == NAMES, text[-2000:]
@@ -166,7 +159,22 @@ def test_wrong_bit_counts_and_goes_negative(tmp_path):
 # MISSING INPUT
 def test_missing_net_fails(tmp_path):
     reads = [read(0, CHECKER), read(5, INVERSE)]
-    path = tmp_path / "check.sp"
-    path.write_text(deck(reads).replace("VRBL7 rbl7", "VRBL7 rbl7_cut"))
-    text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    assert "no such vector" in (text.stdout + text.stderr).lower() or "error" in (text.stdout + text.stderr).lower()
+    out = ngspice(tmp_path, deck(reads).replace("VRBL7 rbl7", "VRBL7 rbl7_cut"), "check.sp", timeout=120)
+    assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
+
+
+@pytest.mark.parametrize("cut", ["VDOUT12 dout12", "VREF vref", "VSAE sae"])
+def test_other_missing_nets_fail(tmp_path, cut):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    out = ngspice(tmp_path, deck(reads).replace(cut, cut + "_cut"), "check.sp", timeout=120)
+    assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
+
+
+def test_wordline_that_never_rises_fails(tmp_path):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    out = ngspice(tmp_path, deck(reads).replace("VRWL5 rwl5 0 ", "VRWL5 rwl5 0 0\n* "), "check.sp", timeout=120)
+    assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
+
+
+def figures_in(text):
+    return {name for name, _ in re.findall(r"(?m)^(\w+) = (\S+)", text)} & NAMES
