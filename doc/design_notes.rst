@@ -126,6 +126,19 @@ Macro benches
 - DOUT was the SR latch's own node, driven by 0.3 um devices, so the user's load slowed
   the latch and loaded Q and QB unequally. Each DOUT is now an sg13g2_buf_2, and QB drives a
   second buf_2 with its output open so that both latch nodes carry the same gate load.
+- The read check printed its figures even when a net it reads was missing: with RBL7 cut
+  from a stand-in deck it gave errors = 0, because every let on the missing vector failed
+  and left the counts as they were, and its test passed on the word "errors" in that
+  output. The check now counts the DOUT, RBL, VREF and SAE vectors and sets every edge
+  time to 0 before its measure, and prints an error and no figures when a vector is
+  missing or an edge is not found (tests/test_read_check.py cuts RBL7, DOUT12, VREF and
+  SAE and holds RWL5 low). The short read at tt gives the same figures as before
+  (``signoff sim signoff/limnand.toml read_short --corner tt --samples 0``: 0 errors,
+  489.51 mV, 2.457 ns). The decoder's selection check had the same flaw (WWL7 cut gave
+  errors = 2 and a release time) and has the same guard, with tests that cut WWL7, RWL0
+  and WDE and keep the latches shut past the run; the decoder bench at tt gives 0 errors
+  and 0.42058 ns as before (``signoff sim signoff/limnand.toml decoder --corner tt
+  --samples 0``).
 
 Trim
 ----
@@ -375,8 +388,42 @@ limit.
 
 One comparator draws 6.9 and 10.5 fF times VDD from SAE as it rises and 15.0 and 16.1 fF
 from SAEB as it falls, at 0.5 and 0.75 VDD. Fifteen times these loads is 100 to 160 fF on
-SAE and about 230 fF on SAEB, against 95 and 56 fF in the offset bench. We have not
-compared the bench's SAEB edge with the macro's.
+SAE and about 230 fF on SAEB, against 95 and 56 fF in the offset bench, so its SAEB fell
+too fast. The edges were then compared with the macro's at tt (nominal devices, the read
+at 25 ns of a copy of the short read deck, against the second SAE pulse of a copy of the
+offset bench, both run by hand with a 5 ps largest step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - SAE rise, 10-90% (ps)
+     - SAEB fall, 90-10% (ps)
+     - SAE to SAEB at 50% (ps)
+   * - Macro (extracted array)
+     - 90
+     - 99
+     - 482
+   * - Offset bench, 95 / 56 fF
+     - 88
+     - 56
+     - 424
+   * - Offset bench, 95 / 145 fF
+     - 88
+     - 99
+     - 450
+   * - Offset bench, 95 / 225 fF
+     - 88
+     - 139
+     - 480
+
+No single capacitance matches both the macro's SAEB edge and its window, because the
+comparators load SAEB unevenly over its swing. The offset bench now carries 145 fF on SAEB,
+which matches the edge and leaves the window 32 ps short. Over the 40 samples at tt
+(``signoff sim`` of the offset bench with each load) sigma is 6.65 and 11.68 mV with
+145 fF and 6.27 and 11.68 mV with 225 fF, against 7.13 and 11.66 mV with 56 fF, at 0.5
+and 0.75 VDD. The binding figure at 0.75 VDD does not move with the load. The sizing
+attempts above were made with the 56 fF load.
 
 Slow-corner band at low common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -390,8 +437,8 @@ Slow-corner band at low common mode
   moves both bands about 0.01 VDD lower. Below the band the trip point rises steeply
   (+26 mV at 0.44 VDD, ss_hot, original sizes).
 - These are nominal runs of a copy of the offset bench at the corner's process, supply and
-  temperature, with the bench's CSAE and CSAEB. With 150 and 230 fF in their place the
-  band at sf_cold moved 0.01 VDD lower and stayed. No row covers the band, because
+  temperature, with the bench's CSAE and CSAEB of the time (95 and 56 fF). With 150 and
+  230 fF in their place the band at sf_cold moved 0.01 VDD lower and stayed. No row covers the band, because
   sense_range checks code 31 only, and mismatch or a DAC bottom nearer the row's 0.4 VDD
   would reach it.
 - The crossings then showed the band reaching code 31 at ss, 1.08 V and 0 C (16 errors in
@@ -405,18 +452,18 @@ Crossings
 ``make crossings`` runs the shortest bench of each block at the five crossings (record in
 crossings/record.md, 8.9 min of wall time and 42 CPU-min on 8 cores). The leakage and
 short read benches simulate the extracted array and precharge row, the others the
-schematic.
-The DAC, reference start-up, decoder, leakage and the short read of the macro meet their
-rows at all five; the short read's margin is 433 to 534 mV. Three cases fail:
+schematic. The DAC, reference start-up, decoder, leakage, offset and the short read of the
+macro meet their rows at all five; the short read's margin is 433 to 534 mV.
 
-- sense_range at ss, 1.08 V and 0 C (the low common mode band, section Slow-corner band at
-  low common mode).
-- The offset bench at the same crossing and 0.5 VDD: sample 1 has no trip point within
-  +-128 mV, the same band seen under mismatch.
-- The offset bench at ff, 1.32 V and 0 C, 0.75 VDD, sample 1: the transient stops with
-  'Timestep too small' on the internal node of the bench's SAE input buffer at 1.39 ns,
-  under gear and KLU. Copies run by hand give -51.75 mV with a largest step of 20 ps and
-  -54.25 mV with trapezoidal integration; SPARSE and a largest step of 50 ps stop at the
-  same point. The bench is unchanged, because a 20 ps step costs about a third more CPU in
-  every sample of CI, and the case is on signoff/pending. The two methods differ by five
-  bisection steps, so the integration error of the bench at this corner is a few mV.
+- sense_range fails at ss, 1.08 V and 0 C (the low common mode band, section Slow-corner
+  band at low common mode).
+- With the offset bench's old SAEB load (56 fF) two offset runs gave no figure. At ss,
+  1.08 V and 0 C, 0.5 VDD, sample 1 had no trip point within +-128 mV, the same band. At
+  ff, 1.32 V and 0 C, 0.75 VDD, sample 1 stopped with 'Timestep too small' on the internal
+  node of the bench's SAE input buffer at 1.39 ns, under gear and KLU; copies run by hand
+  gave -51.75 mV with a largest step of 20 ps and -54.25 mV with trapezoidal integration,
+  and SPARSE or a 50 ps step stopped at the same point. With the 145 fF load that matches
+  the macro's SAEB edge (section Comparator offset) both runs give offsets (``make
+  crossings CROSSING_BENCHES=offset``), and the record holds that run. The two
+  integration methods differed by five bisection steps, so the bench's integration error
+  at that corner is a few mV.

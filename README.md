@@ -104,10 +104,10 @@ precharge row in the leakage and read_short benches, the schematic elsewhere) ru
 dac, startup, sense_range, offset (two samples), decoder, leakage and read_short benches at
 ss, 1.08 V, 0 C; ff, 1.08 V, 85 C; ff, 1.32 V, 0 C; ss MOS with bcs passives; and ff MOS
 with wcs passives. The record is crossings/record.md. Every row is met there except
-three cases, all on signoff/pending: sense_range gives 16 errors at code 31 at ss, 1.08 V,
-0 C; the offset bench finds no trip point for one sample at 0.5 VDD there; and one offset
-run at ff, 1.32 V, 0 C stops with a time step too small. The short read of the whole macro
-reads without error at all five, with margins of 433 to 534 mV.
+sense_range, which gives 16 errors at code 31 at ss, 1.08 V, 0 C (on signoff/pending). The
+short read of the whole macro reads without error at all five, with margins of 433 to
+534 mV. The offset runs in the record were redone after the offset bench's SAEB load was
+corrected (`make crossings CROSSING_BENCHES=offset`).
 
 ### Run time
 

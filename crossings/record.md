@@ -60,26 +60,25 @@ signoff sim exited 1
 ## offset
 
 ```
-offset ss_cold vcm_ratio=0.5 mismatch: 1 of 2 runs failed: ngspice: Error: the search of pass 1 reached the end of its range, Error: the search of pass 2 reached the end of its range and 2 more; see build/crossings/offset/spec/offset/ss_cold_vcm_ratio_0.5_sample_1/run.log
+offset ss_cold vcm_ratio=0.5 mismatch: offset_mv=-7.25..4.25(sigma 8.13), repeat_mv=0, offset_after_one_mv=-7.75..4.25(sigma 8.49), history_mv=-0.5..0(sigma 0.354)
 offset ss_cold vcm_ratio=0.75 mismatch: offset_mv=-35.25..-29.25(sigma 4.24), repeat_mv=0, offset_after_one_mv=-34.75..-29.25(sigma 3.89), history_mv=0..0.5(sigma 0.354)
-offset ff_hot_low vcm_ratio=0.5 mismatch: offset_mv=-8.75..0.75(sigma 6.72), repeat_mv=0, offset_after_one_mv=-8.75..0.75(sigma 6.72), history_mv=0
+offset ff_hot_low vcm_ratio=0.5 mismatch: offset_mv=-7.75..0.75(sigma 6.01), repeat_mv=0, offset_after_one_mv=-7.75..0.75(sigma 6.01), history_mv=0
 offset ff_hot_low vcm_ratio=0.75 mismatch: offset_mv=-40.25..-35.75(sigma 3.18), repeat_mv=0, offset_after_one_mv=-40.25..-35.25(sigma 3.54), history_mv=0..0.5(sigma 0.354)
-offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-9.75..-1.25(sigma 6.01), repeat_mv=0, offset_after_one_mv=-8.25..0.25(sigma 6.01), history_mv=1.5
-offset ff_cold_high vcm_ratio=0.75 mismatch: 1 of 2 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.38565e-09, timestep = 6.25e-23: trouble with node "xsaein.net1", tran simulation(s) aborted and 2 more; see build/crossings/offset/spec/offset/ff_cold_high_vcm_ratio_0.75_sample_1/run.log
-offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-8.75..2.75(sigma 8.13), repeat_mv=0, offset_after_one_mv=-8.25..2.75(sigma 7.78), history_mv=0..0.5(sigma 0.354)
+offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-8.75..-0.75(sigma 5.66), repeat_mv=0, offset_after_one_mv=-7.75..0.25(sigma 5.66), history_mv=1
+offset ff_cold_high vcm_ratio=0.75 mismatch: offset_mv=-53.25..-49.25(sigma 2.83), repeat_mv=0, offset_after_one_mv=-50.25..-45.25(sigma 3.54), history_mv=3..4(sigma 0.707)
+offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-6.25..2.25(sigma 6.01), repeat_mv=0, offset_after_one_mv=-6.25..2.25(sigma 6.01), history_mv=0
 offset ss_passives_fast vcm_ratio=0.75 mismatch: offset_mv=-36.75..-31.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-36.25..-30.75(sigma 3.89), history_mv=0.5
-offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-9.75..-1.25(sigma 6.01), repeat_mv=0, offset_after_one_mv=-8.25..0.25(sigma 6.01), history_mv=1.5
-offset ff_passives_slow vcm_ratio=0.75 mismatch: 1 of 2 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.38565e-09, timestep = 6.25e-23: trouble with node "xsaein.net1", tran simulation(s) aborted and 2 more; see build/crossings/offset/spec/offset/ff_passives_slow_vcm_ratio_0.75_sample_1/run.log
-row comparator_offset, not measured: 3 of 20 runs gave no value: at ss_cold vcm_ratio=0.5 sample 1, ngspice: Error: the search of pass 1 reached the end of its range, Error: the search of pass 2 reached the end of its range and 2 more; see build/crossings/offset/spec/offset/ss_cold_vcm_ratio_0.5_sample_1/run.log
-row offset_repeat, not measured: 3 of 20 runs gave no value: at ss_cold vcm_ratio=0.5 sample 1, ngspice: Error: the search of pass 1 reached the end of its range, Error: the search of pass 2 reached the end of its range and 2 more; see build/crossings/offset/spec/offset/ss_cold_vcm_ratio_0.5_sample_1/run.log
+offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-8.75..-0.75(sigma 5.66), repeat_mv=0, offset_after_one_mv=-7.75..0.25(sigma 5.66), history_mv=1
+offset ff_passives_slow vcm_ratio=0.75 mismatch: offset_mv=-53.25..-49.25(sigma 2.83), repeat_mv=0, offset_after_one_mv=-50.25..-45.25(sigma 3.54), history_mv=3..4(sigma 0.707)
+row comparator_offset, met on the schematic: 8.131728 mV (at most 12) at ss_cold vcm_ratio=0.5, sigma of 2 samples; 10 values from 2.8284 to 8.1317
+row offset_repeat, met on the schematic: 0 mV (at most 0.5) at ss_cold vcm_ratio=0.5 sample 1; 20 values from 0 to 0
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1, sg13g2_nand2_1, limnand_comparator and 1 more; runs in build/crossings/offset/spec
-signoff sim exited 1
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 |  | mV |  |  |  | not measured |
-| Difference between two bisections of the same mismatch draw in one run (schematic) | at most 0.5 |  | mV |  |  |  | not measured |
+| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 | 8.1317 | mV | ss_cold vcm_ratio=0.5, sigma of 2 samples | 2.8284 | 8.1317 | met on the schematic |
+| Difference between two bisections of the same mismatch draw in one run (schematic) | at most 0.5 | 0 | mV | ss_cold vcm_ratio=0.5 sample 1 | 0 | 0 | met on the schematic |
 
 ## decoder
 
