@@ -46,9 +46,10 @@ CREFH inm vdd {1p*(1-vcm_ratio)}
 CREFL inm 0 {1p*vcm_ratio}
 
 * COMPARATOR AND LOADS
+* Q and QB each drive an sg13g2_buf_2, as the DOUT buffer and its twin in the macro.
 XDUT inp inm sae saeb q qb vdd 0 limnand_comparator
-XQLOAD q_load q vdd 0 sg13g2_inv_1
-XQBLOAD qb_load qb vdd 0 sg13g2_inv_1
+XQLOAD q_load q vdd 0 sg13g2_buf_2
+XQBLOAD qb_load qb vdd 0 sg13g2_buf_2
 
 .save v(q)
 
@@ -74,7 +75,9 @@ while pass le 3
     let middle = ($low + $high) / 2
     let level = vref_level + middle
     alter vinp dc = $&level
-    tran 50p 13n
+    * A 35 ps largest step: at the default of 50 ps (the print step) gear and
+    * KLU stopped some runs at the SAE input buffer's edge (time step too small).
+    tran 50p 13n 0 35p
 
     * A run that stops early (time step too small) leaves Q at an earlier
     * instant, so the step is void.

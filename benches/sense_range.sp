@@ -99,6 +99,7 @@ XDRAIN15 bl15 0 0 0 sg13_lv_nmos w=8u l=0.13u
 CBL15 bl15 0 5.2f
 
 * COMPARATORS AND LOADS
+* Q and QB each drive an sg13g2_buf_2, as the DOUT buffer and its twin in the macro.
 XCMP0 bl0 vref sae saeb q0 qb0 vdd 0 limnand_comparator
 XCMP1 bl1 vref sae saeb q1 qb1 vdd 0 limnand_comparator
 XCMP2 bl2 vref sae saeb q2 qb2 vdd 0 limnand_comparator
@@ -115,38 +116,38 @@ XCMP12 bl12 vref sae saeb q12 qb12 vdd 0 limnand_comparator
 XCMP13 bl13 vref sae saeb q13 qb13 vdd 0 limnand_comparator
 XCMP14 bl14 vref sae saeb q14 qb14 vdd 0 limnand_comparator
 XCMP15 bl15 vref sae saeb q15 qb15 vdd 0 limnand_comparator
-XQLOAD0 q0_load q0 vdd 0 sg13g2_inv_1
-XQBLOAD0 qb0_load qb0 vdd 0 sg13g2_inv_1
-XQLOAD1 q1_load q1 vdd 0 sg13g2_inv_1
-XQBLOAD1 qb1_load qb1 vdd 0 sg13g2_inv_1
-XQLOAD2 q2_load q2 vdd 0 sg13g2_inv_1
-XQBLOAD2 qb2_load qb2 vdd 0 sg13g2_inv_1
-XQLOAD3 q3_load q3 vdd 0 sg13g2_inv_1
-XQBLOAD3 qb3_load qb3 vdd 0 sg13g2_inv_1
-XQLOAD4 q4_load q4 vdd 0 sg13g2_inv_1
-XQBLOAD4 qb4_load qb4 vdd 0 sg13g2_inv_1
-XQLOAD5 q5_load q5 vdd 0 sg13g2_inv_1
-XQBLOAD5 qb5_load qb5 vdd 0 sg13g2_inv_1
-XQLOAD6 q6_load q6 vdd 0 sg13g2_inv_1
-XQBLOAD6 qb6_load qb6 vdd 0 sg13g2_inv_1
-XQLOAD7 q7_load q7 vdd 0 sg13g2_inv_1
-XQBLOAD7 qb7_load qb7 vdd 0 sg13g2_inv_1
-XQLOAD8 q8_load q8 vdd 0 sg13g2_inv_1
-XQBLOAD8 qb8_load qb8 vdd 0 sg13g2_inv_1
-XQLOAD9 q9_load q9 vdd 0 sg13g2_inv_1
-XQBLOAD9 qb9_load qb9 vdd 0 sg13g2_inv_1
-XQLOAD10 q10_load q10 vdd 0 sg13g2_inv_1
-XQBLOAD10 qb10_load qb10 vdd 0 sg13g2_inv_1
-XQLOAD11 q11_load q11 vdd 0 sg13g2_inv_1
-XQBLOAD11 qb11_load qb11 vdd 0 sg13g2_inv_1
-XQLOAD12 q12_load q12 vdd 0 sg13g2_inv_1
-XQBLOAD12 qb12_load qb12 vdd 0 sg13g2_inv_1
-XQLOAD13 q13_load q13 vdd 0 sg13g2_inv_1
-XQBLOAD13 qb13_load qb13 vdd 0 sg13g2_inv_1
-XQLOAD14 q14_load q14 vdd 0 sg13g2_inv_1
-XQBLOAD14 qb14_load qb14 vdd 0 sg13g2_inv_1
-XQLOAD15 q15_load q15 vdd 0 sg13g2_inv_1
-XQBLOAD15 qb15_load qb15 vdd 0 sg13g2_inv_1
+XQLOAD0 q0_load q0 vdd 0 sg13g2_buf_2
+XQBLOAD0 qb0_load qb0 vdd 0 sg13g2_buf_2
+XQLOAD1 q1_load q1 vdd 0 sg13g2_buf_2
+XQBLOAD1 qb1_load qb1 vdd 0 sg13g2_buf_2
+XQLOAD2 q2_load q2 vdd 0 sg13g2_buf_2
+XQBLOAD2 qb2_load qb2 vdd 0 sg13g2_buf_2
+XQLOAD3 q3_load q3 vdd 0 sg13g2_buf_2
+XQBLOAD3 qb3_load qb3 vdd 0 sg13g2_buf_2
+XQLOAD4 q4_load q4 vdd 0 sg13g2_buf_2
+XQBLOAD4 qb4_load qb4 vdd 0 sg13g2_buf_2
+XQLOAD5 q5_load q5 vdd 0 sg13g2_buf_2
+XQBLOAD5 qb5_load qb5 vdd 0 sg13g2_buf_2
+XQLOAD6 q6_load q6 vdd 0 sg13g2_buf_2
+XQBLOAD6 qb6_load qb6 vdd 0 sg13g2_buf_2
+XQLOAD7 q7_load q7 vdd 0 sg13g2_buf_2
+XQBLOAD7 qb7_load qb7 vdd 0 sg13g2_buf_2
+XQLOAD8 q8_load q8 vdd 0 sg13g2_buf_2
+XQBLOAD8 qb8_load qb8 vdd 0 sg13g2_buf_2
+XQLOAD9 q9_load q9 vdd 0 sg13g2_buf_2
+XQBLOAD9 qb9_load qb9 vdd 0 sg13g2_buf_2
+XQLOAD10 q10_load q10 vdd 0 sg13g2_buf_2
+XQBLOAD10 qb10_load qb10 vdd 0 sg13g2_buf_2
+XQLOAD11 q11_load q11 vdd 0 sg13g2_buf_2
+XQBLOAD11 qb11_load qb11 vdd 0 sg13g2_buf_2
+XQLOAD12 q12_load q12 vdd 0 sg13g2_buf_2
+XQBLOAD12 qb12_load qb12 vdd 0 sg13g2_buf_2
+XQLOAD13 q13_load q13 vdd 0 sg13g2_buf_2
+XQBLOAD13 qb13_load qb13 vdd 0 sg13g2_buf_2
+XQLOAD14 q14_load q14 vdd 0 sg13g2_buf_2
+XQBLOAD14 qb14_load qb14 vdd 0 sg13g2_buf_2
+XQLOAD15 q15_load q15 vdd 0 sg13g2_buf_2
+XQBLOAD15 qb15_load qb15 vdd 0 sg13g2_buf_2
 
 .save v(vref) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
 

@@ -196,8 +196,8 @@ Passes 1 and 2 follow a read-0 and pass 3 follows a read-1.
      - ``offset_after_one_mv - offset_mv``
 
 A search that ends at the edge of its range, or a transient run that stops before 13 ns,
-prints an error and no figures. A sample costs about 10 s of CPU (12.9 CPU-min for the 80
-samples at tt). tests/test_offset_measure.py runs the control section against a
+prints an error and no figures. A sample takes 10 to 12 s (14.9 min for the 80 samples at
+tt, elapsed time of each run with eight runs on 8 cores, 35 ps largest step). tests/test_offset_measure.py runs the control section against a
 behavioural comparator with a known trip point and a known step after a read-1.
 
 Bench settling
@@ -423,7 +423,16 @@ which matches the edge and leaves the window 32 ps short. Over the 40 samples at
 (``signoff sim`` of the offset bench with each load) sigma is 6.65 and 11.68 mV with
 145 fF and 6.27 and 11.68 mV with 225 fF, against 7.13 and 11.66 mV with 56 fF, at 0.5
 and 0.75 VDD. The binding figure at 0.75 VDD does not move with the load. The sizing
-attempts above were made with the 56 fF load.
+attempts above were made with the 56 fF load. Loading Q and QB with the macro's
+sg13g2_buf_2 instead of an sg13g2_inv_1 left every sample's offset where it was.
+
+The bench then took its largest time step down from 50 ps (the print step) to 35 ps,
+because some runs at ff, 1.32 V and 0 C stopped (section Crossings). Sigma at tt moved
+from 6.65 and 11.68 mV to 6.55 and 11.38 mV at 0.5 and 0.75 VDD, and a 20 ps step gives
+6.58 and 11.36 mV (``signoff sim`` of the offset bench, 40 samples, each step size). The
+50 ps step carried about 0.3 mV of integration error at 0.75 VDD; 35 ps is within
+0.03 mV of 20 ps and costs 10 to 12 s a sample against 9 to 10 s. Every sigma in the
+tables above was made with the 50 ps step.
 
 Slow-corner band at low common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -457,13 +466,13 @@ macro meet their rows at all five; the short read's margin is 433 to 534 mV.
 
 - sense_range fails at ss, 1.08 V and 0 C (the low common mode band, section Slow-corner
   band at low common mode).
-- With the offset bench's old SAEB load (56 fF) two offset runs gave no figure. At ss,
-  1.08 V and 0 C, 0.5 VDD, sample 1 had no trip point within +-128 mV, the same band. At
-  ff, 1.32 V and 0 C, 0.75 VDD, sample 1 stopped with 'Timestep too small' on the internal
-  node of the bench's SAE input buffer at 1.39 ns, under gear and KLU; copies run by hand
-  gave -51.75 mV with a largest step of 20 ps and -54.25 mV with trapezoidal integration,
-  and SPARSE or a 50 ps step stopped at the same point. With the 145 fF load that matches
-  the macro's SAEB edge (section Comparator offset) both runs give offsets (``make
-  crossings CROSSING_BENCHES=offset``), and the record holds that run. The two
-  integration methods differed by five bisection steps, so the bench's integration error
-  at that corner is a few mV.
+- Two offset runs gave no figure at first. At ss, 1.08 V and 0 C, 0.5 VDD, sample 1 had no
+  trip point within +-128 mV, the same band. At ff, 1.32 V and 0 C, 0.75 VDD, sample 1
+  stopped with 'Timestep too small' on the internal node of the bench's SAE input buffer
+  at 1.39 ns, under gear and KLU. Copies run by hand gave -51.75 mV with a largest step of
+  20 ps and -54.25 mV with trapezoidal integration, and SPARSE or a 50 ps step stopped at
+  the same point. With the 145 fF SAEB load (section Comparator offset) both runs gave
+  offsets, but with the latch loads then changed to the macro's sg13g2_buf_2 the second
+  stopped again, so the load had only moved the failure. The offset bench now limits the
+  step to 35 ps, and every offset run of the crossings gives a figure (``make crossings
+  CROSSING_BENCHES=offset``), which the record holds.

@@ -19,10 +19,6 @@ C1 X VSS 0.3p
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 B1 Y VSS V = V(VDD) - V(A) * V(B) / V(VDD)
 .ends
-.subckt sg13g2_inv_1 Y A VDD VSS
-R1 A VSS 1e12
-R2 Y VSS 1e12
-.ends
 .subckt sg13_lv_nmos d g s b w=1u l=1u
 R1 d s 1e12
 .ends

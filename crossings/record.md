@@ -49,7 +49,7 @@ sense_range ff_cold_high: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_
 sense_range ss_passives_fast: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.51694, case1_one_v=0.59694, case1_zero_v=0.43694, case2_code=0, case2_vref_v=0.89922, case2_one_v=1.04, case2_zero_v=0.81922, errors=0
 sense_range ff_passives_slow: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_v=0.65293, case1_one_v=0.73293, case1_zero_v=0.57293, case2_code=0, case2_vref_v=1.0511, case2_one_v=1.28, case2_zero_v=0.97109, errors=0
 row sense_range, missed on the schematic: 16 bits (at most 0) at ss_cold; 5 values from 0 to 16, 1 outside
-Not a sign-off. Schematic of sg13g2_buf_1, limnand_dac, sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1 and 3 more; runs in build/crossings/sense_range/spec
+Not a sign-off. Schematic of sg13g2_buf_1, limnand_dac, sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1 and 2 more; runs in build/crossings/sense_range/spec
 signoff sim exited 1
 ```
 
@@ -60,24 +60,24 @@ signoff sim exited 1
 ## offset
 
 ```
-offset ss_cold vcm_ratio=0.5 mismatch: offset_mv=-7.25..4.25(sigma 8.13), repeat_mv=0, offset_after_one_mv=-7.75..4.25(sigma 8.49), history_mv=-0.5..0(sigma 0.354)
-offset ss_cold vcm_ratio=0.75 mismatch: offset_mv=-35.25..-29.25(sigma 4.24), repeat_mv=0, offset_after_one_mv=-34.75..-29.25(sigma 3.89), history_mv=0..0.5(sigma 0.354)
+offset ss_cold vcm_ratio=0.5 mismatch: offset_mv=-7.75..4.25(sigma 8.49), repeat_mv=0, offset_after_one_mv=-7.75..4.75(sigma 8.84), history_mv=0..0.5(sigma 0.354)
+offset ss_cold vcm_ratio=0.75 mismatch: offset_mv=-35.25..-29.25(sigma 4.24), repeat_mv=0, offset_after_one_mv=-34.75..-28.75(sigma 4.24), history_mv=0.5
 offset ff_hot_low vcm_ratio=0.5 mismatch: offset_mv=-7.75..0.75(sigma 6.01), repeat_mv=0, offset_after_one_mv=-7.75..0.75(sigma 6.01), history_mv=0
 offset ff_hot_low vcm_ratio=0.75 mismatch: offset_mv=-40.25..-35.75(sigma 3.18), repeat_mv=0, offset_after_one_mv=-40.25..-35.25(sigma 3.54), history_mv=0..0.5(sigma 0.354)
-offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-8.75..-0.75(sigma 5.66), repeat_mv=0, offset_after_one_mv=-7.75..0.25(sigma 5.66), history_mv=1
-offset ff_cold_high vcm_ratio=0.75 mismatch: offset_mv=-53.25..-49.25(sigma 2.83), repeat_mv=0, offset_after_one_mv=-50.25..-45.25(sigma 3.54), history_mv=3..4(sigma 0.707)
-offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-6.25..2.25(sigma 6.01), repeat_mv=0, offset_after_one_mv=-6.25..2.25(sigma 6.01), history_mv=0
-offset ss_passives_fast vcm_ratio=0.75 mismatch: offset_mv=-36.75..-31.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-36.25..-30.75(sigma 3.89), history_mv=0.5
-offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-8.75..-0.75(sigma 5.66), repeat_mv=0, offset_after_one_mv=-7.75..0.25(sigma 5.66), history_mv=1
-offset ff_passives_slow vcm_ratio=0.75 mismatch: offset_mv=-53.25..-49.25(sigma 2.83), repeat_mv=0, offset_after_one_mv=-50.25..-45.25(sigma 3.54), history_mv=3..4(sigma 0.707)
-row comparator_offset, met on the schematic: 8.131728 mV (at most 12) at ss_cold vcm_ratio=0.5, sigma of 2 samples; 10 values from 2.8284 to 8.1317
+offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-7.75..-0.25(sigma 5.3), repeat_mv=0, offset_after_one_mv=-7.75..-0.25(sigma 5.3), history_mv=0
+offset ff_cold_high vcm_ratio=0.75 mismatch: offset_mv=-51.75..-46.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-51.25..-45.75(sigma 3.89), history_mv=0.5
+offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-6.75..2.25(sigma 6.36), repeat_mv=0, offset_after_one_mv=-6.25..2.25(sigma 6.01), history_mv=0..0.5(sigma 0.354)
+offset ss_passives_fast vcm_ratio=0.75 mismatch: offset_mv=-36.25..-30.75(sigma 3.89), repeat_mv=0, offset_after_one_mv=-36.25..-30.75(sigma 3.89), history_mv=0
+offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-7.75..-0.25(sigma 5.3), repeat_mv=0, offset_after_one_mv=-7.75..-0.25(sigma 5.3), history_mv=0
+offset ff_passives_slow vcm_ratio=0.75 mismatch: offset_mv=-51.75..-46.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-51.25..-45.75(sigma 3.89), history_mv=0.5
+row comparator_offset, met on the schematic: 8.485281 mV (at most 12) at ss_cold vcm_ratio=0.5, sigma of 2 samples; 10 values from 3.182 to 8.4853
 row offset_repeat, met on the schematic: 0 mV (at most 0.5) at ss_cold vcm_ratio=0.5 sample 1; 20 values from 0 to 0
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1, sg13g2_nand2_1, limnand_comparator and 1 more; runs in build/crossings/offset/spec
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1, sg13g2_nand2_1, limnand_comparator; runs in build/crossings/offset/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 | 8.1317 | mV | ss_cold vcm_ratio=0.5, sigma of 2 samples | 2.8284 | 8.1317 | met on the schematic |
+| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 | 8.4853 | mV | ss_cold vcm_ratio=0.5, sigma of 2 samples | 3.182 | 8.4853 | met on the schematic |
 | Difference between two bisections of the same mismatch draw in one run (schematic) | at most 0.5 | 0 | mV | ss_cold vcm_ratio=0.5 sample 1 | 0 | 0 | met on the schematic |
 
 ## decoder
