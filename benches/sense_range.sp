@@ -157,6 +157,7 @@ XQBLOAD15 qb15_load qb15 vdd 0 sg13g2_buf_2
 set noaskquit
 set errors = 0
 set highest = 0
+set void = 0
 
 * CASES
 * Case 1 is code 31 with the inputs 80 mV either side of VREF. Case 2 is the
@@ -237,16 +238,25 @@ while case le 2
 
   * DECISIONS
   * Q is read late in each cycle, after SAE has fallen, so a decision that is
-  * not held also counts as an error.
-  tran 50p 20n
+  * not held also counts as an error. At the default largest step of 50 ps
+  * (the print step) gear and KLU stopped a mismatch sample on a code buffer as
+  * the comparators fired, so the step is 35 ps, and a run that stops early
+  * gives no figures.
+  tran 50p 20n 0 35p
+  if time[length(time) - 1] lt 19.9n
+    echo Error: a transient run stopped before its end
+    set void = 1
+  end
   linearize
   let first = floor(9.8n / 50p + 0.5)
   let second = floor(19.8n / 50p + 0.5)
   let half = supply_level / 2
   let wrong = 0
+  let seen = 0
   let index = 0
   while index lt 16
     set name = "$&index"
+    let seen = seen + (length(v(q$name)) gt 0) + (length(v(qb$name)) gt 0)
     let even = 1 - (index - 2 * floor(index / 2))
     let q_first = v(q$name)[first] gt half
     let qb_first = v(qb$name)[first] gt half
@@ -262,6 +272,10 @@ while case le 2
     end
     let index = index + 1
   end
+  if seen ne 32
+    echo Error: a comparator output is missing
+    set void = 1
+  end
   let counted = $errors + wrong
   set errors = "$&counted"
   destroy all
@@ -274,10 +288,14 @@ end
 let vdd_v = supply_level
 let headroom_mv = 1000 * (supply_level - $highest)
 let errors = $errors
-print vdd_v headroom_mv
-print case1_code case1_vref_v case1_one_v case1_zero_v
-print case2_code case2_vref_v case2_one_v case2_zero_v
-print errors
+if $void = 1
+  echo Error: no decisions were counted
+else
+  print vdd_v headroom_mv
+  print case1_code case1_vref_v case1_one_v case1_zero_v
+  print case2_code case2_vref_v case2_one_v case2_zero_v
+  print errors
+end
 .endc
 
 .end

@@ -139,6 +139,15 @@ Macro benches
   and WDE and keep the latches shut past the run; the decoder bench at tt gives 0 errors
   and 0.42058 ns as before (``signoff sim signoff/limnand.toml decoder --corner tt
   --samples 0``).
+- In CI one sense_range mismatch sample (tt, sample 5) stopped with 'Timestep too small'
+  on the internal node of a code buffer at 14.5 ns, as the 16 comparators fired, and the
+  bench went on to count 16 errors from the cut-off waveforms. The bench now limits the
+  step to 35 ps, as the offset bench does, and prints no figures when a run stops early
+  or a comparator output is missing (tests/test_sense_range_measure.py, with stand-in
+  comparators of known sign). The sample then gives 0 errors, and the five corners and
+  ten samples at tt give 0 as before (``signoff sim signoff/limnand.toml sense_range
+  --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` and ``--corner tt --samples
+  10``), at 16 to 23 s a run.
 
 Trim
 ----
