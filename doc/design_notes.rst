@@ -390,10 +390,11 @@ and the original sizes stay. At 0.75 VDD sigma is held by the input NMOS (about 
 its W and L spread, its area bounded by the VREF time constant), the SAE NMOS (about 4 mV)
 and the drive PMOS (about 5 mV), and the last two set the kick through their size and
 their load on down_p. Attempt 3 shows that about 2.3 mV more kick at 0.75 VDD takes
-sigma from 11.7 to 9.2 mV. On the settled bench the original sizes give offset means of -4.3 and -33.5 mV
-and a history term with a mean of 0.23 and 0.88 mV (sigma 0.25 and 0.27 mV, largest 0.5
-and 1.5 mV) at 0.5 and 0.75 VDD. Sigma at 0.75 VDD is now 11.66 mV against the 12 mV
-limit.
+sigma from 11.7 to 9.2 mV. On the settled bench the original sizes gave offset means of
+-4.3 and -33.5 mV and a history term with a mean of 0.23 and 0.88 mV (sigma 0.25 and
+0.27 mV, largest 0.5 and 1.5 mV) at 0.5 and 0.75 VDD, and a sigma of 11.66 mV at 0.75 VDD
+against the 12 mV limit. The bench's loads and time step were corrected after these runs
+(below); CI then gave 6.55 and 11.38 mV, with a history mean of 0.04 and 0.55 mV.
 
 One comparator draws 6.9 and 10.5 fF times VDD from SAE as it rises and 15.0 and 16.1 fF
 from SAEB as it falls, at 0.5 and 0.75 VDD. Fifteen times these loads is 100 to 160 fF on

@@ -113,7 +113,7 @@ test or run that covers it.
      - KLU for every deck but the two leakage decks (SPARSE, on which KLU stops on the
        extracted array), the ripple bench reads preset words without an operating point,
        faults aim at rows held at one corner, mismatch samples are capped.
-     - The README's run-time table, from the CI run: 21 min 34 s of wall time on 8
+     - The README's run-time table, from the CI run: 23 min 17 s of wall time on 8
        cores, inside the aim. The pattern bench's time a run is on signoff/pending.
    * - R11
      - The model held VREF only near the fixed code and offset at one common mode, so it

@@ -44,7 +44,7 @@ other 6 are rows not built yet, all on signoff/pending), SIGNOFF PASS for limnan
 | function, pattern errors | 0 bits | 0 at every corner | extracted array | tt, ss_hot, ff_hot, sf_cold, fs_hot |
 | read_margin | 80 mV or more | 406.5 mV (tt 489.3, ss_hot 435.4, ff_hot 510.2, fs_hot 554.1) | extracted array | sf_cold |
 | read_access | 8 ns or less | 3.86 ns (tt 2.48, ff_hot 2.07, sf_cold 2.88, fs_hot 2.34) | extracted array | ss_hot |
-| comparator_offset, sigma of 40 samples | 12 mV or less | 7.13 mV at 0.5 VDD, 11.66 mV at 0.75 VDD | schematic | tt |
+| comparator_offset, sigma of 40 samples | 12 mV or less | 6.55 mV at 0.5 VDD, 11.38 mV at 0.75 VDD | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
 | supply_current | 600 uA or less | 269.7 uA | extracted array | tt |
@@ -88,7 +88,7 @@ and VREF moves by -19.9 to +16.2 mV. The plan allowed 20 mV on the bitline; ever
 is still above 400 mV, and the kick is on signoff/pending.
 
 The offset bench also bisects after a read-1: the comparator's history term has a mean of
-0.23 and 0.88 mV, and at most 0.5 and 1.5 mV, over the 40 samples at 0.5 and 0.75 VDD. Offset sigma
+0.04 and 0.55 mV, and at most 0.5 and 1.0 mV, over the 40 samples at 0.5 and 0.75 VDD. Offset sigma
 stays above the plan's 9 mV after three recorded sizing attempts (doc/design_notes.rst,
 section Comparator offset), and that is on signoff/pending.
 
@@ -117,24 +117,24 @@ may have waited for a core, and these are upper bounds of its CPU time):
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
-| limnand | pattern | 6 (five corners and the stretch row) | 5.5 to 6.4 min | 36.4 min |
-| limnand | offset | 80 (40 samples at two common modes) | 8 to 18 s | 14.5 min |
-| limnand | ripple | 8 phases at ss_hot | 1.8 to 2.0 min | 15.0 min |
-| limnand | decoder | 5 | 2.7 to 2.9 min | 13.8 min |
-| limnand | read_short | 8 mismatch samples | 1.6 to 1.8 min | 13.4 min |
-| limnand | words | 1 | 10.2 min | 10.2 min |
-| limnand | dac | 5 | 52 to 57 s | 4.6 min |
-| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 12 to 15 s | 3.5 min |
-| limnand | startup | 5 | 36 to 40 s | 3.2 min |
-| limnand | leakage, leakage_load | 1 each | 1.4, 1.5 min | 2.9 min |
-| limnand | decoder fault | 1 | 2.8 min | 2.8 min |
-| limnand | sense_range fault | 5 | 11 to 16 s | 1.1 min |
-| limnand_array | precharge_time | 4 | 1.2 to 1.6 min | 5.4 min |
-| limnand_array | leakage | 1 | 2.4 min | 2.4 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 6.0 to 6.5 min | 37.6 min |
+| limnand | offset | 80 (40 samples at two common modes) | 11 to 23 s | 17.1 min |
+| limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.0 min |
+| limnand | decoder | 5 | 3.0 to 3.2 min | 15.4 min |
+| limnand | read_short | 8 mismatch samples | 1.7 to 1.9 min | 14.2 min |
+| limnand | words | 1 | 10.9 min | 10.9 min |
+| limnand | dac | 5 | 57 to 60 s | 4.9 min |
+| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.9 min |
+| limnand | startup | 5 | 39 to 47 s | 3.6 min |
+| limnand | leakage, leakage_load | 1 each | 1.9, 1.6 min | 3.5 min |
+| limnand | decoder fault | 1 | 3.0 min | 3.0 min |
+| limnand | sense_range fault | 5 | 17 to 19 s | 1.5 min |
+| limnand_array | precharge_time | 4 | 1.2 to 1.5 min | 5.0 min |
+| limnand_array | leakage | 1 | 2.5 min | 2.5 min |
 
-CI's wall time was 21 min 34 s (1294 s; 121 CPU-min of user time) on the developer machine
-with 8 cores, inside the aim of 30 min. The limnand sign-off took 1106 s for its rows and
-167 s for its faults; limnand_array took 148 s for its rows and 16 s for DRC, LVS and
+CI's wall time was 23 min 17 s (1397 s; 132 CPU-min of user time) on the developer machine
+with 8 cores, inside the aim of 30 min. The limnand sign-off took 1194 s for its rows and
+178 s for its faults; limnand_array took 151 s for its rows and 19 s for DRC, LVS and
 extraction. The pattern bench is still above its budget of 5 CPU-min a run, which is on
 signoff/pending; ripple (3 a phase) and read_short (2) are within theirs.
 
