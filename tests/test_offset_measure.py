@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from stand_in import ROOT, WIRE_BUFFERS, ngspice
+from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
 
 # STAND-IN CELLS
 # Buffers are wires and the delay gate is an RC of 0.3 ns, so SAEB falls about
@@ -11,17 +11,7 @@ from stand_in import ROOT, WIRE_BUFFERS, ngspice
 # known step when Q held a 1 as SAE rose, which is the history term that the
 # bench reports. From STALL_T on, a source with no solution stops the transient
 # run, after the decision has been made.
-CELLS = WIRE_BUFFERS + """
-.subckt sg13g2_dlygate4sd3_1 X A VDD VSS
-R1 X A 1k
-C1 X VSS 0.3p
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-B1 Y VSS V = V(VDD) - V(A) * V(B) / V(VDD)
-.ends
-.subckt sg13_lv_nmos d g s b w=1u l=1u
-R1 d s 1e12
-.ends
+CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
 .subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
 BTRIP trip VSS V = TRIP_V + HISTORY_V * (V(held) > V(VDD) / 2 ? 1 : 0)
 BDECIDE VSS Q I = V(SAE) > V(VDD) / 2 && V(SAEB) > V(VDD) / 2 ? 0.1 * ((V(INP) - V(INM) > V(trip) ? V(VDD) : 0) - V(Q)) : 0

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from stand_in import ROOT, WIRE_BUFFERS, ngspice
+from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
 
 # STAND-IN CELLS
 # The DAC gives VREF = VDD (0.85 - 0.011 code), so code 31 gives 0.509 VDD and code 0,
@@ -10,19 +10,9 @@ from stand_in import ROOT, WIRE_BUFFERS, ngspice
 # 0.3 ns. Each comparator decides sign (INP - INM) while SAE and SAEB are high and holds
 # Q otherwise; sign is -1 for the comparators listed in WRONG. From STALL_T on, a source
 # with no solution stops the transient run.
-CELLS = WIRE_BUFFERS + """
+CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
 .subckt sg13g2_buf_1 X A VDD VSS
 R1 X A 1
-.ends
-.subckt sg13g2_dlygate4sd3_1 X A VDD VSS
-R1 X A 1k
-C1 X VSS 0.3p
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-B1 Y VSS V = V(VDD) - V(A) * V(B) / V(VDD)
-.ends
-.subckt sg13_lv_nmos d g s b w=1u l=1u
-R1 d s 1e12
 .ends
 .subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
 BREF VREF VSS V = V(VDD) * (0.85 - 0.011 * (V(D0) + 2 * V(D1) + 4 * V(D2) + 8 * V(D3) + 16 * V(D4)) / V(VDD))
