@@ -1,6 +1,7 @@
 .subckt limnand_macro CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT0 DOUT1 DOUT2
-+ DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VDDA VSS
++ DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST BIST_CODE0
++ BIST_CODE1 BIST_CODE2 BIST_CODE3 BIST_CODE4 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
++ DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VDDA VSS
 
 * CONTROL AND DECODE
 XCTL CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10
@@ -38,7 +39,9 @@ XWD14 D14 WDE WBL14 WBLB14 VDD VSS limnand_write_driver
 XWD15 D15 WDE WBL15 WBLB15 VDD VSS limnand_write_driver
 
 * REFERENCE
-XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VDD VSS limnand_dac
+XMUX TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3 BIST_CODE4 TEST
++ CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS limnand_trim_mux
+XDAC CODE0 CODE1 CODE2 CODE3 CODE4 VREF VDD VSS limnand_dac
 
 * SENSE COMPARATORS
 XSA0 RBL0 VREF SAE SAEB SAQ0 SAQB0 VDD VSS limnand_comparator
