@@ -63,6 +63,7 @@ while code < 32
   let sample_time = (code + 1) * code_period - 2n
   meas tran vref_sample find v(vref) at=$&sample_time
   let vref_code[code] = vref_sample
+  echo transfer code $&code vref $&vref_sample
   let code = code + 1
 end
 

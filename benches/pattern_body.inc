@@ -22,7 +22,7 @@ VD3 d3_s 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 26n 0 26.1n {vdd} 46n {vdd} 46.1n 0 166n 
 
 * MEASUREMENT
 .control
-save vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
+save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 + dout14 dout15 xm.rbl0 xm.rbl1 xm.rbl2 xm.rbl3 xm.rbl4 xm.rbl5 xm.rbl6 xm.rbl7 xm.rbl8 xm.rbl9
 + xm.rbl10 xm.rbl11 xm.rbl12 xm.rbl13 xm.rbl14 xm.rbl15 xm.vref xm.sae xm.rwl0 xm.rwl5 xm.rwl10
 + xm.rwl15 vddm#branch vdda#branch
@@ -37,6 +37,14 @@ compose datas values 43690 21845 43690 21845 21845 43690 21845 43690
 meas tran iperiph avg vddm#branch from=85n to=165n
 meas tran iarray avg vdda#branch from=85n to=165n
 let idd_ua = -1e6*(iperiph + iarray)
-print idd_ua
+
+* Energy a cycle from the macro rails, static current included: reads of cycles 4 to 7
+* and writes of the inverse in cycles 8 to 11.
+meas tran iperiph_write avg vddm#branch from=165n to=245n
+meas tran iarray_write avg vdda#branch from=165n to=245n
+let supply = vecmax(v(vdd))
+let read_pj = 1e12*supply*20n*(-iperiph - iarray)
+let write_pj = 1e12*supply*20n*(-iperiph_write - iarray_write)
+print idd_ua read_pj write_pj
 .endc
 

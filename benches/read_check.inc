@@ -4,6 +4,8 @@
 * falling edge. The gap is RBL - VREF at the SAE rise, signed so that positive is correct.
 * The kicks are the largest moves of a read-1 RBL and of VREF, from SAE at 10% of VDD to
 * 0.5 ns past the sense instant, taken from their levels at the 10% point.
+* clk_dout_ns runs from CLK at the macro pin to the last DOUT bit settling, over the bits
+* that change from the read before.
 * A let that names a missing vector fails and leaves the count short, and a measure
 * that finds no edge leaves its time at 0, before the read; either prints an error and
 * no figures.
@@ -15,11 +17,12 @@ while b < 16
   let present = present + (length(v(dout$&b)) gt 0) + (length(v(xm.rbl$&b)) gt 0)
   let b = b + 1
 end
-let present = present + (length(v(xm.vref)) gt 0) + (length(v(xm.sae)) gt 0)
-let missing = present ne 34
+let present = present + (length(v(xm.vref)) gt 0) + (length(v(xm.sae)) gt 0) + (length(v(clk)) gt 0)
+let missing = present ne 35
 let errors = 0
 let margin = 10
 let access = 0
+let clock_out = 0
 let kick_rbl = 0
 let kick_vref = 0
 let r = 0
@@ -36,7 +39,10 @@ while r < length(reads)
   meas tran tline when v(xm.rwl$&word)=$&half rise=1 from=$&rise
   meas tran tsense when v(xm.sae)=$&half rise=1 from=$&rise
   meas tran tkick when v(xm.sae)=$&tenth rise=1 from=$&rise
-  if (tline lt rise) | (tsense lt rise) | (tkick lt rise)
+  let clock_from = rise - 1n
+  let tclock = 0
+  meas tran tclock when v(clk)=$&half rise=1 from=$&clock_from
+  if (tline lt rise) | (tsense lt rise) | (tkick lt rise) | (tclock lt clock_from)
     let missing = 1
   end
   meas tran reference find v(xm.vref) at=$&tsense
@@ -74,17 +80,21 @@ while r < length(reads)
     if settle gt access
       let access = settle
     end
+    if vecmax(time * wrong) - tclock gt clock_out
+      let clock_out = vecmax(time * wrong) - tclock
+    end
     let b = b + 1
   end
   let r = r + 1
 end
 let margin_mv = 1000*margin
 let access_ns = 1e9*access
+let clk_dout_ns = 1e9*clock_out
 let kick_rbl_mv = 1000*kick_rbl
 let kick_vref_mv = 1000*kick_vref
 if missing
   echo Error: the read check lacks a vector or an edge, so it gives no figures
 else
-  print errors margin_mv access_ns
+  print errors margin_mv access_ns clk_dout_ns
   print kick_rbl_mv kick_vref_mv
 end

@@ -58,6 +58,7 @@ def deck(reads, kicks=None, vref_kicks=None):
         lines.append(f"VRBL{bit} rbl{bit} 0 " + pwl(levels))
     lines.append(".ends")
     lines.append("XM vdd stand_in")
+    lines.append("VCLK clk 0 pulse(0 %g 5.05n 0.1n 0.1n 9.9n 20n)" % VDD)
     for bit in range(16):
         first = reads[0][1] >> bit & 1
         state, points = 1 - first, []
@@ -80,7 +81,7 @@ def deck(reads, kicks=None, vref_kicks=None):
     return "\n".join(lines) + "\n"
 
 
-NAMES = {"errors", "margin_mv", "access_ns", "kick_rbl_mv", "kick_vref_mv"}
+NAMES = {"errors", "margin_mv", "access_ns", "clk_dout_ns", "kick_rbl_mv", "kick_vref_mv"}
 
 
 def run(tmp_path, reads, **kicks):
@@ -116,6 +117,8 @@ def test_known_margin_and_access(tmp_path, order):
     assert figures["errors"] == 0
     assert figures["margin_mv"] == pytest.approx(90, abs=2)
     assert figures["access_ns"] == pytest.approx(2.0, abs=0.1)
+    # CLK crosses half VDD 0.4 ns ahead of RWL.
+    assert figures["clk_dout_ns"] == pytest.approx(2.4, abs=0.1)
 
 
 def test_gap_on_the_zero_side(tmp_path):
@@ -163,7 +166,7 @@ def test_missing_net_fails(tmp_path):
     assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
 
 
-@pytest.mark.parametrize("cut", ["VDOUT12 dout12", "VREF vref", "VSAE sae"])
+@pytest.mark.parametrize("cut", ["VDOUT12 dout12", "VREF vref", "VSAE sae", "VCLK clk"])
 def test_other_missing_nets_fail(tmp_path, cut):
     reads = [read(0, CHECKER), read(5, INVERSE)]
     out = ngspice(tmp_path, deck(reads).replace(cut, cut + "_cut"), "check.sp", timeout=120)
