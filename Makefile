@@ -1,11 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/limnand.toml
+JOBS ?= 8
 CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES := dac startup sense_range offset decoder leakage read_short
 
-.PHONY: run test netlists trim gds plots crossings
+.PHONY: run test netlists trim gds plots datasheet-plots crossings
 
 # Read pattern at tt on the extracted array and precharge row
 run: gds
@@ -35,6 +36,12 @@ plots: gds
 	$(PYTHON) layout/plot.py build/gds/limnand_array.gds doc/limnand_array.png
 	$(PYTHON) layout/plot.py build/gds/limnand_precharge.gds doc/limnand_precharge.png
 
+# Datasheet curves from a sign-off run (RUN, after `make test`) and the trim record.
+# Needs matplotlib, which CI does not install.
+RUN ?= build/signoff/limnand
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN) --record trim/record.csv --out doc
+
 # Generated netlist
 netlists:
 	$(PYTHON) cells/gen_array.py
@@ -44,7 +51,7 @@ netlists:
 # Reference code sweep at tt; commit trim/record.csv and set benches/trim_code.inc to its code_mid
 trim:
 	mkdir -p build/trim
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_code=$(CODES) --out build/trim/sim | tee build/trim/sweep.txt
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_code=$(CODES) -j $(JOBS) --out build/trim/sim | tee build/trim/sweep.txt
 	$(PYTHON) trim/record.py build/trim/sweep.txt trim/record.csv
 
 # Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md.

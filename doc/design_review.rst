@@ -44,15 +44,20 @@ test or run that covers it.
    * - R4
      - A 5-bit midpoint sum wraps for the window 1 to 31 and returns code 0.
      - major
-     - Midpoint floor((low + high) / 2) with the sum taken wider. The BIST rule is not
-       built yet.
-     - tests/test_trim.py (windows 1 to 31, 0 to 31, 31, 0 and none). BIST cases are on
-       signoff/pending.
+     - Midpoint floor((low + high) / 2) with a 6-bit sum in rtl/limnand_bist.sv, and
+       flags for a clipped window, a hole and no passing code.
+     - Row bist_bench (windows 1 to 31, 0 to 31, 31 alone, 0 alone, none, edges inside,
+       a single code and a hole) and tests/test_trim.py. The planted fault bist_mid_5bit
+       sums in 5 bits and must fail bist_bench.
    * - R5
      - A 100 ns VREF time constant leaves 45% of a code step at the first read.
      - major
-     - VREF time constant 15 ns or less. The BIST wait is not built yet.
-     - Row reference_tau (startup bench) and locked row reference_startup.
+     - VREF time constant 15 ns or less. The BIST waits 8 idle cycles after every code
+       change.
+     - Rows reference_tau (startup bench), reference_startup, and test_code_settle (code
+       steps and TEST changes through the trim mux with 16 comparators and the precharge
+       row, at most 160 ns). The bist bench's macro model counts any access within 160 ns
+       of a code change as a miss.
    * - R6
      - VREF at code 0 near 0.95 VDD leaves the read-1 gap between -6 and +26 mV, and the
        trim midpoint flips with small edits.
@@ -99,7 +104,9 @@ test or run that covers it.
        inside the macro's 1 ns hold, so every compare is one word off.
      - serious
      - Falling-edge launch in the BIST, and the macro's window in the flow's SDC.
-     - Rows bist_slack_slow and bist_slack_fast. The BIST is not built yet (signoff/pending).
+     - Rows bist_slack_slow and bist_slack_fast (flow/bist/constraint.sdc holds the window),
+       and the bist bench's macro model, which flags an input change within 1 ns after a
+       rising edge.
    * - R9
      - The drawn cells' configuration had no locked limits file of its own name, so its
        lock check would fail on every run.
@@ -120,7 +127,9 @@ test or run that covers it.
        could not give the BIST its 32-code window.
      - serious
      - Whole DAC transfer, offset, kick and history at 0.5 and 0.75 VDD in the model.
-     - Rows model_bist. The model is not built yet (signoff/pending).
+     - Rows model_bist (every corner) and model_bist_1v0_cold (ss_hot at 1.0 V and 0 C).
+       The model bench runs the BIST in Icarus against a macro model that fails exactly the
+       model's failing codes.
    * - R12
      - The precharge row had no ties of its own, so judged alone its NMOS fail LU.b and
        its PMOS sit in a floating NWell.
@@ -128,3 +137,33 @@ test or run that covers it.
      - A ptap strip to VSS and an ntap strip to VDD along the precharge row.
      - DRC and LVS of limnand_precharge in signoff/limnand_array.toml, and layout/rules.py
        on both drawn cells, whose tests include N+ with no ptap.
+
+The second review also raised minor points, each taken into the design as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Point
+     - Where it is covered
+   * - The model's read path fires 16 comparators at the sense instant, so V_1 and VREF
+       carry the kick as the transistor figure does.
+     - The read-path deck of the model bench (model/bench.py).
+   * - The transistor reference reads back to back, as the pattern does.
+     - The reference deck of the model bench, two reads of each word in a row.
+   * - The bit-error rate is the error probability of one bit read, averaged over offset
+       draws.
+     - model/limnand_model.py and the datasheet's section on the read-error model.
+   * - Drawn-cell benches reach 0 C.
+     - sf_cold (1.08 V, 0 C) in signoff/limnand_array.toml.
+   * - precharge_time is loaded with the array's bitline and 16 comparator inputs.
+     - benches/precharge_time.sp, row precharge_time.
+   * - The array's NWell runs in continuous vertical strips or every band is tied.
+     - layout/limnand_array.py, DRC and LVS of limnand_array.
+   * - The VDD and VDDA NWells stay 1.8 um apart when the cells are placed together.
+     - The placement comment in layout/limnand_precharge.py; the kit's deck cannot judge it
+       (nwell_spacing on signoff/pending).
+   * - A layout fault is aimed at DRC, LVS or a bench whose probes are labelled nets.
+     - The fault rbl_via_on_wbl, caught by LVS of limnand_array.
+   * - The datasheet gives the wait after TEST falls.
+     - doc/datasheet.rst, section Timing.
