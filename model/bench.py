@@ -1056,14 +1056,26 @@ def figures(found, vdd, code, folder):
     return [f"{name} = {value if isinstance(value, str) else format(value, '.6g')}" for name, value in lines]
 
 
-def main():
+def dac_figures(found):
+    steps = model.steps(found["vref_dac"])
+    lines = [("step_min_mv", 1000 * min(steps)), ("step_max_mv", 1000 * max(steps)),
+             ("step_error_mv", 1000 * model.step_error(found["vref_dac"])),
+             ("vref_code0_mv", 1000 * found["vref_dac"][0]), ("vref_code31_mv", 1000 * found["vref_dac"][-1])]
+    return [f"{name} = {format(value, '.6g')}" for name, value in lines]
+
+
+def main(arguments):
     started = time.time()
     try:
+        if arguments not in ([], ["dac"]):
+            raise BenchError(f"unknown arguments {arguments}; the only part that runs alone is dac")
         folder, header, netlist, vdd = environment()
         code = read_trim_code(ROOT / "benches/trim_code.inc")
-        found = simulate(folder, header, netlist, vdd, code)
+        # The DAC part alone is the model's transfer V_ref(k) without the rest, which a
+        # row held at one corner reads at a fraction of a whole run's cost.
+        found = simulate(folder, header, netlist, vdd, code, {"dac"} if arguments else None)
         (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
-        lines = figures(found, vdd, code, folder)
+        lines = dac_figures(found) if arguments else figures(found, vdd, code, folder)
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -1073,4 +1085,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

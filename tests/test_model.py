@@ -282,3 +282,18 @@ def test_trim_code(tmp_path):
     (tmp_path / "bad.inc").write_text(".param trim_code=40\n")
     with pytest.raises(bench.BenchError):
         bench.read_trim_code(tmp_path / "bad.inc")
+
+
+# DAC PART ALONE
+def test_dac_figures_of_a_known_transfer():
+    transfer = linear_transfer()
+    transfer[16] = transfer[15] + 0.004
+    lines = dict(line.split(" = ") for line in bench.dac_figures({"vref_dac": transfer}))
+    assert float(lines["step_min_mv"]) == pytest.approx(-4.0, abs=1e-6)
+    assert float(lines["step_max_mv"]) == pytest.approx(28.0, abs=1e-6)
+    assert float(lines["vref_code0_mv"]) == pytest.approx(960.0, abs=1e-6)
+
+
+def test_unknown_part_fails(capsys):
+    assert bench.main(["offset"]) == 1
+    assert "unknown arguments" in capsys.readouterr().err
