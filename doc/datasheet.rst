@@ -1,0 +1,547 @@
+Limnand 16 x 16 SRAM macro
+==========================
+
+Limnand is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from 8T
+cells with a decoupled read port. Each read bitline is sensed by a clocked comparator made
+only of NAND2 gates, against one reference from a 5-bit NAND contention DAC that tracks
+VDD. The reference code is set once at trim (1.2 V, 27 C) and held on the TRIM pins. A
+test-mode mux lets the BIST sequencer (rtl/limnand_bist.sv) step the code to find the
+passing window.
+
+.. list-table::
+   :widths: 30 70
+
+   * - Size
+     - 16 words x 16 bits, one read or write port, one-cycle access
+   * - Process and devices
+     - IHP SG13G2, sg13_lv MOS, sg13g2_stdcell for decoder, control and mux
+   * - Supply
+     - 1.08 to 1.32 V on VDD and VDDA (one rail, VDDA a pin of its own for leakage)
+   * - Temperature
+     - 0 to 85 C
+   * - Clock
+     - 50 MHz (20 ns cycle, 50% duty)
+   * - Trim code
+     - 15 (window 0 to 31 at tt, trim/record.csv)
+   * - Drawn area
+     - Array 2643.3 um2 (57.40 x 46.05 um), precharge row 350.18 um2 (56.48 x 6.20 um). The
+       comparators, DAC, decoder and control are not drawn yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Pin
+     - Dir
+     - Function
+   * - CLK
+     - in
+     - Clock. The rising edge latches the inputs and starts the access
+   * - ADDR[3:0]
+     - in
+     - Word address, latched at the rising edge
+   * - REN, WEN
+     - in
+     - Read and write enables, latched at the rising edge
+   * - DIN[15:0]
+     - in
+     - Write data, latched at the rising edge
+   * - TRIM[4:0]
+     - in
+     - Reference code in normal operation, static
+   * - TEST
+     - in
+     - High selects BIST_CODE for the DAC
+   * - BIST_CODE[4:0]
+     - in
+     - Reference code in test mode
+   * - DOUT[15:0]
+     - out
+     - Data of the last read, held through writes and idle cycles. Each bit is an
+       sg13g2_buf_2
+   * - VDD, VDDA, VSS
+     - supply
+     - Periphery, array cells, ground
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 64
+
+   * - REN
+     - WEN
+     - TEST
+     - Operation
+   * - 0
+     - 0
+     - x
+     - No operation, DOUT holds
+   * - 1
+     - 0
+     - x
+     - Read of ADDR, DOUT valid by the next rising edge
+   * - x
+     - 1
+     - x
+     - Write of DIN to ADDR, DOUT holds
+   * - x
+     - x
+     - 1
+     - As above, with the DAC at BIST_CODE instead of TRIM
+
+Timing
+------
+
+CLK to DOUT runs from CLK crossing half VDD at the macro pin to the last DOUT bit
+settling, into one sg13g2_inv_1 a bit, over the reads whose data differs from the read
+before (pattern bench, reads back to back, code 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure (run A, extracted array)
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - ss, 1.0 V, 0 C
+   * - CLK to DOUT, worst bit (ns)
+     - 2.95
+     - 4.61
+     - 2.41
+     - 3.49
+     - 2.75
+     - 5.19
+   * - Read wordline to DOUT, read_access (ns)
+     - 2.48
+     - 3.86
+     - 2.07
+     - 2.88
+     - 2.34
+     - 4.24
+
+Inputs are latched at the rising edge of CLK. Every bench changes ADDR, DIN, REN, WEN and
+the code pins 1 ns after the rising edge, so the macro is shown to work with 1 ns of hold
+and 19 ns of setup. Setup and hold have not been characterised below those values.
+
+After TRIM, TEST or BIST_CODE changes, the first access must wait 8 idle cycles (160 ns)
+so that VREF settles. The worst settling to within 2 mV is 58.8 ns at ss_hot (29.9 to 37.2 ns at the other corners), for a step of the
+whole code range or a TEST change through the trim mux with 16 comparators and the
+precharge row on VREF (row test_code_settle, run A). VREF returns to the TRIM code with a
+time constant of at most 13.8 ns at ss_hot when TEST falls (row reference_tau, run A).
+
+Figures at every corner
+-----------------------
+
+Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 C), sf_cold
+(sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C), with the kit's worst-case passives at the
+1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
+precharge row from their extracted netlists (capacitance only) inside the schematic
+periphery. The runs are listed at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 16
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Limit, netlist
+   * - Read pattern errors (function)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, extracted
+   * - Read margin (mV)
+     - 489.3
+     - 435.4
+     - 510.2
+     - 406.5
+     - 554.1
+     - 80 or more, extracted
+   * - Read access (ns)
+     - 2.48
+     - 3.86
+     - 2.07
+     - 2.88
+     - 2.34
+     - 8 or less, extracted
+   * - Supply current, continuous read (uA)
+     - 269.7
+     - 211.2
+     - 342.3
+     - 224.3
+     - 315.4
+     - 600 or less at tt, extracted
+   * - Kick on a read-1 RBL at the sense instant (mV)
+     - 41.4
+     - 33.5
+     - 62.4
+     - 29.7
+     - 57.2
+     - printed, extracted
+   * - Array leakage (nA)
+     - 7.8
+     - 4.8
+     - 450.9
+     - 1.8
+     - 158.2
+     - 600 or less at ff_hot, extracted (run B)
+   * - VDD - VREF at code 0 (mV)
+     - 219.4
+     - 180.8
+     - 256.3
+     - 170.4
+     - 265.3
+     - 150 or more, schematic
+   * - VREF / VDD at code 31
+     - 0.483
+     - 0.479
+     - 0.512
+     - 0.502
+     - 0.477
+     - 0.4 to 0.6, schematic
+   * - Largest usable DAC step (mV)
+     - 21.5
+     - 18.6
+     - 21.8
+     - 17.1
+     - 25.3
+     - 30 or less, schematic
+   * - Reference start-up (ns)
+     - 48.4
+     - 48.9
+     - 48.6
+     - 47.8
+     - 48.8
+     - 1000 or less, schematic
+   * - VREF time constant (ns)
+     - 7.8
+     - 13.8
+     - 5.8
+     - 8.5
+     - 7.4
+     - 15 or less, schematic
+   * - Code-step settling through the mux (ns)
+     - 35.3
+     - 58.8
+     - 29.9
+     - 36.2
+     - 37.2
+     - 160 or less, schematic
+   * - sense_range errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, schematic
+   * - Wrong wordline cycles (decoder_select)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, schematic
+   * - Latch release after wordline fall (ns)
+     - 0.42
+     - 0.65
+     - 0.29
+     - 0.50
+     - 0.36
+     - 0 or more, schematic
+   * - Model margin (mV)
+     - 489.6
+     - 435.7
+     - 508.6
+     - 407.3
+     - 553.1
+     - model
+   * - Transistor reference margin (mV)
+     - 489.8
+     - 436.9
+     - 510.2
+     - 407.7
+     - 553.9
+     - extracted
+   * - Model against transistors (mV)
+     - 0.23
+     - 1.21
+     - 1.57
+     - 0.39
+     - 0.71
+     - 15 or less, model
+   * - log10 of the bit-error rate at code 15
+     - -602
+     - -502
+     - -493
+     - -355
+     - -729
+     - -9 or less (stretch), model
+   * - BIST results against the model's window
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, model and logic
+
+At tt the comparator's offset sigma is 6.55 mV with VREF at 0.5 VDD and 11.38 mV at 0.75
+VDD (40 fixed-seed samples, schematic, limit 12 mV). Under the same mismatch of the whole
+macro, 8 samples of the short read give 0 errors and a margin of 487.1 to 490.7 mV. Ripple
+of 60 mV peak to peak at 25 MHz gives 0 errors at 8 phases at ss_hot. At ss, 1.0 V and 0 C
+the read pattern gives 0 errors with a margin of 398.7 mV (stretch row).
+
+Power
+-----
+
+Energies are the charge drawn from VDD and VDDA over four cycles of reads (words 0, 5, 10
+and 15 back to back) or of writes of the inverse pattern, times VDD, per cycle (pattern
+bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Energy per read, back to back (pJ)
+     - 6.47
+     - 4.56
+     - 9.04
+     - 4.84
+     - 8.33
+   * - Energy per write (pJ)
+     - 3.12
+     - 2.12
+     - 4.38
+     - 2.40
+     - 3.92
+   * - Array leakage, standby (nA)
+     - 7.8
+     - 4.8
+     - 450.9
+     - 1.8
+     - 158.2
+   * - DAC static current at code 16 (uA)
+     - 39.1
+     - 18.9
+     - 58.1
+     - 29.2
+     - 46.6
+
+Standby current is the array's leakage (read wordlines low, bitlines precharged, worst
+data pattern, run B) plus the DAC's static current (dac bench, run A). The DAC draws it
+whenever VDD is up, because its contention node has no power-down yet, so at tt the
+standby current is about 39 uA, of which the array is 8 nA.
+
+Read-error model
+----------------
+
+The model (model/limnand_model.py) takes its parameters from block simulations at each
+corner: the sense instant from control and decoder, the read-0 and read-1 bitlines from the
+extracted array with 16 comparators firing, the whole 32-code DAC transfer, the kick,
+history and offset sigma of one comparator at 0.5 and 0.75 VDD (16 mismatch seeds), the
+supply ripple term and the comparator noise. The noise comes from .noise at the input
+stage's sense operating point, integrated over the race bandwidth, and is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The bit-error rate is the error probability of one bit read, averaged over the offset
+draws of the comparators, on the worse of the read-0 and read-1 sides:
+ber = Q(gap / sqrt(sigma_os^2 + sigma_n^2)), where gap is the margin less the kick, the
+history term, the ripple term and half the largest departure of a DAC step from the mean.
+A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. Below
+1e-300 the figure is given as its log10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 14
+
+   * - Figure (model, run A)
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - ss, 1.0 V, 0 C
+   * - Offset sigma at 0.5 / 0.75 VDD (mV), 16 seeds
+     - 6.27 / 10.94
+     - 6.58 / 9.88
+     - 6.85 / 11.55
+     - 7.82 / 9.62
+     - 6.30 / 11.87
+     - no trip point / 9.78
+   * - Noise sigma, estimate (mV)
+     - 0.34
+     - 0.38
+     - 0.41
+     - 0.30
+     - 0.41
+     - 0.29
+   * - Passing codes
+     - 0 to 31
+     - 0 to 31
+     - 0 to 31
+     - 0 to 31
+     - 0 to 31
+     - 0 to 24
+   * - BIST code returned
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - 12
+
+At sf_cold one of the 16 seeds has no trip point at 0.5 VDD and is left out of that
+sigma, so the error rate of the codes near 31 is optimistic there. At ss, 1.0 V and 0 C the
+nominal comparator first resolves at 0.508 VDD, and the model fails every code below that
+level (codes 25 to 31). Both are listed as open on signoff/pending.
+
+Trim and BIST
+-------------
+
+The BIST (rtl/limnand_bist.sv) sweeps codes 0 to 31 with TEST high. At each code it
+waits 8 idle cycles, writes checkerboard to all 16 words and reads them back, then does
+the same with the inverse. It returns the lowest and highest passing codes and their
+midpoint with a 6-bit sum, and flags a clipped window, a hole and no passing code. One
+pass is 2305 cycles, 46.1 us at 50 MHz. Its macro inputs are launched at the falling edge
+of CLK, and DOUT is sampled at the rising edge after each read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure (run A)
+     - Result
+     - Limit
+   * - bist bench, failing cases of 10
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Worst slack, slow Liberty, 5% derate (ns)
+     - 0.466
+     - 0 or more
+   * - Worst slack, fast Liberty, 5% derate (ns)
+     - 0.196
+     - 0 or more
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+
+The flow is the kit's stock OpenROAD flow (``bash flow/bist/run.sh``). Both worst slacks are
+register-to-register hold. The trim sweep at tt (run C) reads without error at every code,
+so the window is clipped at both ends and the fixed code 15 is set by the DAC's range.
+
+Curves
+------
+
+.. image:: dac_transfer.png
+   :alt: DAC transfer at the five corners
+
+VREF against code at the five corners (dac bench, run A).
+
+.. image:: trim_margin.png
+   :alt: Read margin against trim code
+
+Read margin against trim code at tt on the extracted array (run C).
+
+.. image:: corners.png
+   :alt: Read margin and access against corner
+
+Read margin and read access at the five corners, fixed code 15, extracted array (run A).
+
+.. image:: ber_codes.png
+   :alt: Bit-error rate against code from the model
+
+log10 of the bit-error rate against code at the five corners (model, run A).
+
+.. image:: limnand_array.png
+   :alt: Drawn 16 x 16 array
+
+The drawn 16 x 16 array (``make plots``).
+
+Beside the kit's SRAM macros
+----------------------------
+
+The kit's single-port macros are given beside Limnand with the figures of their own
+datasheets in the kit (tables Timing Characteristics, Power Characteristics and the Area
+line, typed in here). Their typical corner is 1.20 V and 25 C, their slow corner 1.08 V and
+125 C and their fast corner 1.32 V and -55 C, so the slow and fast rows do not share
+conditions with Limnand's. Their energy is the Total Typical Power in uW/MHz, a pJ per
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Limnand 16 x 16
+     - RM_IHPSG13_1P_256x16
+     - RM_IHPSG13_1P_256x8
+   * - Bits
+     - 256
+     - 4096
+     - 2048
+   * - Clock to DOUT, typical (ns)
+     - 2.95 (tt, 1.2 V, 27 C)
+     - 3.02 rising, 2.95 falling (1.2 V, 25 C)
+     - 3.00 rising, 2.93 falling (1.2 V, 25 C)
+   * - Clock to DOUT, slow (ns)
+     - 4.61 (ss, 1.08 V, 85 C)
+     - 5.06 (1.08 V, 125 C)
+     - 5.03 (1.08 V, 125 C)
+   * - Clock to DOUT, fast (ns)
+     - 2.41 (ff, 1.32 V, 85 C)
+     - 1.86 (1.32 V, -55 C)
+     - 1.84 (1.32 V, -55 C)
+   * - Energy per access, typical (pJ)
+     - 6.47 read, 3.12 write
+     - 20.31
+     - 13.29
+   * - Standby, typical
+     - 39 uA (47 uW), of which the array 8 nA
+     - 49.5 nW
+     - 24.75 nW
+   * - Area (um2)
+     - 2993 for the array and precharge row drawn so far
+     - 28127.10
+     - 17546.88
+
+Limnand's standby current is set by the contention DAC, not the array. A power-down of the
+DAC would bring it near the array's 8 nA at tt.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Run
+     - Command
+     - Corners
+   * - A
+     - ``.ci/run`` on a clean clone of commit 4ebd2b4, which calls ``make test``: ``signoff run signoff/limnand.toml`` and ``signoff run signoff/limnand_array.toml``. Plots: ``make datasheet-plots RUN=build/signoff/limnand``
+     - tt, ss_hot, ff_hot, sf_cold, fs_hot, and ss_hot at 1.0 V, 0 C
+   * - B
+     - ``signoff sim signoff/limnand.toml leakage --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0``
+     - the five corners
+   * - C
+     - ``make trim JOBS=3`` (record trim/record.csv)
+     - tt

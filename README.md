@@ -7,8 +7,11 @@ reference from a 5-bit NAND contention DAC that tracks VDD. The reference code i
 once at 1.2 V and 27 C (`make trim`) and then held fixed.
 
 ```
-                 TRIM[4:0]                    CLK REN WEN ADDR[3:0] DIN[15:0]
-                    |                              |
+       TRIM[4:0] TEST BIST_CODE[4:0]          CLK REN WEN ADDR[3:0] DIN[15:0]
+              |     |     |                        |
+              +-----v-----+                        |
+              | trim mux  |                        |
+              +-----+-----+                        |
               +-----v------+                +------v----------------------+
               | NAND DAC   |                | control + input latches     |
               | 5 b + unit |                | PRE_N SAE SAEB WE WDE       |
@@ -28,15 +31,17 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone with an empty HOME
-(`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
-signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The benches
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 4ebd2b4 with
+an empty HOME (`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
+signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The
+datasheet (doc/datasheet.rst) gives the figures of every row at every corner. The benches
 that hold the array (pattern, words, ripple, read_short, leakage) simulate the extracted
 netlists of the drawn array and precharge row inside the schematic periphery; signoff
 labels these rows "met on the schematic" because the periphery is not drawn. The other
-benches (offset, sense_range, dac, startup, decoder) hold no drawn cell and run on the
-schematic. Verdicts: SIGNOFF OPEN for limnand (23 of 29 spec items passed; the
-other 6 are rows not built yet, all on signoff/pending), SIGNOFF PASS for limnand_array.
+benches (offset, sense_range, dac, startup, decoder, test_code) hold no drawn cell and run
+on the schematic. The model bench simulates the extracted array in its read path and its
+transistor reference. Verdicts: SIGNOFF PASS for limnand (spec 33 of 33, faults 4 of 4)
+and SIGNOFF PASS for limnand_array.
 
 | Row | Limit | Result | Netlist | Corner |
 |---|---|---|---|---|
@@ -49,10 +54,13 @@ other 6 are rows not built yet, all on signoff/pending), SIGNOFF PASS for limnan
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
 | supply_current | 600 uA or less | 269.7 uA | extracted array | tt |
 | reference_startup | 1000 ns or less | 48.9 ns (47.8 to 48.9 over all corners) | schematic | ss_hot |
-| model_margin_error | 15 mV or less | not built | | |
-| bist_bench, bist_reset, bist_slack_slow, bist_slack_fast, bist_route | | not built | | |
+| model_margin_error | 15 mV or less | 1.57 mV (tt 0.23, ss_hot 1.21, sf_cold 0.39, fs_hot 0.71) | model against extracted array | ff_hot |
+| bist_bench, failing cases of 10 | 0 | 0 | logic | none |
+| bist_reset, unknown outputs | 0 | 0 | logic | none |
+| bist_slack_slow, bist_slack_fast | 0 ns or more | 0.466 ns, 0.196 ns | routed BIST | slow and fast Liberty, 5% derate |
+| bist_route, routing DRC and antenna violations | 0 | 0 | routed BIST | |
 | function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
-| bit_error_rate (stretch) | 1e-9 or less | not built | | |
+| bit_error_rate (stretch) | 1e-9 or less | 10^-355 at sf_cold (10^-493 to 10^-729 elsewhere); signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
 
 The drawn cells (signoff/limnand_array.toml): DRC and LVS clean for both cells, with the
 kit's deck (density and antenna rules not run); array_leakage 450.9 nA at ff_hot on the
@@ -72,7 +80,7 @@ The project's own rows:
 | latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.29 ns (up to 0.65) | schematic | ff_hot |
 | words_distinct, 16 distinct words written and read | 0 bits | 0 | extracted array | tt |
 | read_short_errors, 8 mismatch samples of the whole macro | 0 bits | 0 in every sample | extracted array | tt |
-| read_short_margin, 8 mismatch samples | 80 mV or more | 487.9 mV (up to 490.3) | extracted array | tt |
+| read_short_margin, 8 mismatch samples | 80 mV or more | 487.1 mV (up to 490.7) | extracted array | tt |
 | offset_repeat, second bisection against the first | 0.5 mV or less | 0 in every sample | schematic | tt |
 | sense_range, 16 comparators on one VREF | 0 errors | 0 at every corner | schematic | all five |
 | sense_range_mismatch, 10 mismatch samples | 0 errors | 0 in every sample | schematic | tt |
@@ -81,6 +89,10 @@ The project's own rows:
 | dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | schematic | all five |
 | reference_tau | 15 ns or less | 13.8 ns | schematic | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
+| test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 58.8 ns (29.9 to 37.2 elsewhere) | schematic | ss_hot |
+| model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
+| model_bist_1v0_cold | 0 | 0 (window 0 to 24, code 12) | model, logic | ss_hot, 1.0 V, 0 C |
+| model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
 
 The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant: a
 read-1 RBL rises by 41.4 mV at tt and by 21.6 to 62.4 mV over the corners (62.4 at ff_hot),
@@ -92,10 +104,13 @@ The offset bench also bisects after a read-1: the comparator's history term has 
 stays above the plan's 9 mV after three recorded sizing attempts (doc/design_notes.rst,
 section Comparator offset), and that is on signoff/pending.
 
-Three faults are planted in copies of the design: a comparator whose INP half has SAE and
+Five faults are planted in copies of the design: a comparator whose INP half has SAE and
 INP swapped on its NMOS stack (fails sense_range), a decoder whose high predecode takes A0
-for A2 (fails decoder_select_tt), and a bitcell whose Via1 from the read access drain lands
-on the WBL track instead of RBL (fails LVS of limnand_array). CI catches all three.
+for A2 (fails decoder_select_tt), a bitcell whose Via1 from the read access drain lands on
+the WBL track instead of RBL (fails LVS of limnand_array), a DAC whose last unit of leg 4
+takes D3 instead of D4, so VREF rises by 11.4 mV from code 15 to 16 (fails
+model_dac_monotonic), and a BIST that sums the midpoint in 5 bits (fails bist_bench). CI
+catches all five.
 
 ### Crossings
 
@@ -111,32 +126,37 @@ corrected (`make crossings CROSSING_BENCHES=offset`).
 
 ### Run time
 
-Elapsed time of each ngspice run in the CI run above, from the creation of its log to its
-last write (one thread a run; the two configurations ran side by side on 8 cores, so a run
-may have waited for a core, and these are upper bounds of its CPU time):
+Elapsed time of each run in the CI run above, from the creation of its log to its last
+write (one thread a run; the two configurations ran side by side on 8 cores, so a run may
+have waited for a core, and these are upper bounds of its CPU time):
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
-| limnand | pattern | 6 (five corners and the stretch row) | 6.0 to 6.5 min | 37.6 min |
-| limnand | offset | 80 (40 samples at two common modes) | 11 to 23 s | 17.1 min |
-| limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.0 min |
-| limnand | decoder | 5 | 3.0 to 3.2 min | 15.4 min |
-| limnand | read_short | 8 mismatch samples | 1.7 to 1.9 min | 14.2 min |
-| limnand | words | 1 | 10.9 min | 10.9 min |
-| limnand | dac | 5 | 57 to 60 s | 4.9 min |
-| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.9 min |
-| limnand | startup | 5 | 39 to 47 s | 3.6 min |
-| limnand | leakage, leakage_load | 1 each | 1.9, 1.6 min | 3.5 min |
-| limnand | decoder fault | 1 | 3.0 min | 3.0 min |
-| limnand | sense_range fault | 5 | 17 to 19 s | 1.5 min |
-| limnand_array | precharge_time | 4 | 1.2 to 1.5 min | 5.0 min |
-| limnand_array | leakage | 1 | 2.5 min | 2.5 min |
+| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.1 to 7.6 min | 39.4 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 6.1 to 6.8 min | 38.7 min |
+| limnand | offset | 80 (40 samples at two common modes) | 11 to 22 s | 18.0 min |
+| limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.2 min |
+| limnand | decoder | 5 | 3.0 to 3.3 min | 15.7 min |
+| limnand | read_short | 8 mismatch samples | 1.7 to 2.1 min | 15.3 min |
+| limnand | words | 1 | 12.0 min | 12.0 min |
+| limnand | dac | 5 | 70 to 75 s | 6.0 min |
+| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 17 to 23 s | 5.1 min |
+| limnand | test_code | 5 | 46 to 51 s | 4.0 min |
+| limnand | startup | 5 | 38 to 41 s | 3.3 min |
+| limnand | leakage, leakage_load | 1 each | 1.6, 2.2 min | 3.8 min |
+| limnand | bist_flow | 1 | 1.3 min | 1.3 min |
+| limnand | bist, bist_reset | 1 each | 1 s or less | |
+| limnand | four faults | 1 to 5 each | | 7.4 min of wall time |
+| limnand_array | precharge_time | 4 | 1.0 to 1.4 min | 4.9 min |
+| limnand_array | leakage | 1 | 2.7 min | 2.7 min |
 
-CI's wall time was 23 min 17 s (1397 s; 132 CPU-min of user time) on the developer machine
-with 8 cores, inside the aim of 30 min. The limnand sign-off took 1194 s for its rows and
-178 s for its faults; limnand_array took 151 s for its rows and 19 s for DRC, LVS and
-extraction. The pattern bench is still above its budget of 5 CPU-min a run, which is on
-signoff/pending; ripple (3 a phase) and read_short (2) are within theirs.
+CI's wall time was 34 min 58 s (191 CPU-min of user time) on the developer machine with 8
+cores, 5 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
+1628 s for its rows and 443 s for its faults, whose wall time was set by the DAC fault's
+rerun of a whole model run. That fault's row now reads the model's DAC part alone
+(bench model_dac, 30 s at tt), which is expected to take about 6 min off the faults, but
+no whole CI run has measured it yet. The pattern and model benches are above the 5 and 6
+CPU-min a run that the plan budgets.
 
 ## Layout
 
@@ -171,10 +191,13 @@ that the schematic had estimated.
 | `make gds` | Draws the array and the precharge row into build/gds/ |
 | `make plots` | Writes the two layout pictures in doc/ |
 | `make crossings` | Shortest bench of each block at the five crossings, written to crossings/record.md |
-| `make trim` | 32-code reference sweep at tt, written to trim/record.csv |
+| `make trim` | 32-code reference sweep at tt on the extracted array, written to trim/record.csv (`JOBS=N` runs N at a time) |
+| `make datasheet-plots` | The datasheet's curves in doc/, from a sign-off run (`RUN=build/signoff/limnand`, after `make test`) and trim/record.csv; needs matplotlib |
 | `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc and the preset includes |
 
-The project needs the `signoff` command installed on the machine. Only its last line
+The project needs the `signoff` command, ngspice, Icarus Verilog (iverilog, vvp), Yosys,
+OpenROAD with OpenSTA and OpenROAD-flow-scripts (`FLOW_HOME`, by default /opt/orfs/flow)
+installed on the machine. Only its last line
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 signoff/pending.
 
@@ -203,6 +226,7 @@ hold time while CLK is still high.
 | Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 1.4/0.7 (0.98 um2), input PMOS 1.2/1.0, SAE on the upper NMOS |
 | Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
 | Control | cells/limnand_control.spice | sg13g2 latches, enable gating, SAE and SAEB delays, wordline replica |
+| Trim mux | cells/limnand_trim_mux.spice | Five sg13g2_mux2_1, D = TEST ? BIST_CODE : TRIM |
 | Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE) and the DOUT buffers |
 
 The drawn cells carry no estimated wire load in their schematics; every bench simulates
@@ -213,12 +237,25 @@ release after the wordlines fall while WE itself drops with CLK.
 
 ### Trim window
 
-The trim sweep (`make trim`, tt, on the schematic array before it was drawn) reads without
-error at every code from 0 to 31 (trim/record.csv). The window is therefore clipped at both
-ends and code_mid = 15 is set by the DAC's range, not by a read edge. The margin is 230 mV
-at code 0, where VREF sits 220 mV below VDD, and peaks at 602 mV at code 27. This is a
+The trim sweep (`make trim JOBS=3`, tt, extracted array and precharge row, 62 min of wall
+time) reads without error at every code from 0 to 31 (trim/record.csv). The window is
+therefore clipped at both ends and code_mid = 15 is set by the DAC's range, not by a read
+edge. The margin is 227 mV at code 0, where VREF sits about 220 mV below VDD, and peaks at
+600 mV at code 27. This is a
 property of the design: the plan expected a read-1 edge near code 0, but the DAC's top gap
 came out at about 220 mV rather than 150 mV. Every bench uses code 15.
+
+### Trim mux, BIST and read-error model
+
+The trim mux (cells/limnand_trim_mux.spice) feeds the DAC from BIST_CODE while TEST is high.
+The BIST (rtl/limnand_bist.sv) sweeps all 32 codes against checkerboard and inverse on
+every word and returns the middle of the passing window. Its benches run in Icarus
+against a behavioural macro (benches/bist/), and flow/bist/run.sh takes it through the
+kit's stock OpenROAD flow. The read-error model (model/limnand_model.py) predicts the margin
+and bit-error rate at every code from block simulations at each corner, and model/bench.py
+compares it with a transistor run of the whole macro and runs the BIST against the model's
+window. The macro model of the bist bench corrupts every read at a failing code, so it
+would not catch a BIST that skipped the inverse pattern; a stuck-at cell model would.
 
 ## Macro ports
 
@@ -227,5 +264,7 @@ came out at about 220 mV rather than 150 mV. Every bench uses code 15.
 | CLK | in | 50 MHz clock, rising edge starts the access |
 | ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
 | TRIM[4:0] | in | Fixed reference code, static |
+| TEST | in | High selects BIST_CODE for the DAC instead of TRIM. Wait 8 cycles after it or BIST_CODE changes |
+| BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
 | DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2 (the kit's Liberty gives it a max_capacitance of 0.6 pF); the comparator's SR latch drives only that buffer, and its other output an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
 | VDD, VDDA, VSS | supply | Periphery, array cells, ground |
