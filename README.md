@@ -122,7 +122,10 @@ with wcs passives. The record is crossings/record.md. Every row is met there exc
 sense_range, which gives 16 errors at code 31 at ss, 1.08 V, 0 C (on signoff/pending). The
 short read of the whole macro reads without error at all five, with margins of 433 to
 534 mV. The offset runs in the record were redone after the offset bench's SAEB load was
-corrected (`make crossings CROSSING_BENCHES=offset`).
+corrected (`make crossings CROSSING_BENCHES=offset`). The test_code bench of the trim mux was
+run at the five crossings once the mux was added (one run at a time, the same command as
+`make crossings CROSSING_BENCHES=test_code`); VREF settles within 24.5 to 52.2 ns, against
+160 ns.
 
 ### Run time
 

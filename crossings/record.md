@@ -40,6 +40,22 @@ Not a sign-off. Schematic of sg13g2_buf_2, limnand_dac, limnand_comparator; runs
 | Reference within 2 mV of its final value after the supply reaches 95% (transistors) | at most 1000 | 48.8 | ns | ss_passives_fast | 47.832 | 48.8 | met on the schematic |
 | VREF time constant after a code step (transistors) | at most 15 | 12.449 | ns | ss_passives_fast | 4.731 | 12.449 | met on the schematic |
 
+## test_code
+
+```
+test_code ss_cold: vref_final=0.50704..0.90584, vref_before=0.50704..0.90584, edge=5.0059e-07..2.0005e-06, quiet=5.398e-07..2.0406e-06, vref_wait=0.50704..0.90583, settle_ns=44.259, residual_mv=0.0064
+test_code ff_hot_low: vref_final=0.52853..0.86615, vref_before=0.52853..0.86615, edge=5.0037e-07..2.0003e-06, quiet=5.3488e-07..2.023e-06, vref_wait=0.52853..0.86615, settle_ns=37.455, residual_mv=0
+test_code ff_cold_high: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0027e-07..2.0002e-06, quiet=5.2293e-07..2.0142e-06, vref_wait=0.65293..1.0511, settle_ns=24.455, residual_mv=0.0034
+test_code ss_passives_fast: vref_final=0.51694..0.89921, vref_before=0.51694..0.89921, edge=5.0057e-07..2.0005e-06, quiet=5.4784e-07..2.0405e-06, vref_wait=0.51694..0.89921, settle_ns=52.195, residual_mv=0.0105
+test_code ff_passives_slow: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0027e-07..2.0002e-06, quiet=5.2559e-07..2.0158e-06, vref_wait=0.65293..1.0511, settle_ns=27.304, residual_mv=0.0034
+row test_code_settle, met on the schematic: 52.195 ns (at most 160) at ss_passives_fast; 5 values from 24.455 to 52.195
+Not a sign-off. Schematic of sg13g2_buf_1, limnand_trim_mux, limnand_dac, sg13g2_buf_2, limnand_comparator; runs in build/crossings/test_code/spec
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst time for VREF to come within 2 mV of its final level after a BIST code step or a TEST change, through the trim mux, against the BIST's 8 idle cycles (transistors) | at most 160 | 52.195 | ns | ss_passives_fast | 24.455 | 52.195 | met on the schematic |
+
 ## sense_range
 
 ```
