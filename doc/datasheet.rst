@@ -537,7 +537,7 @@ Runs
      - Command
      - Corners
    * - A
-     - ``.ci/run`` on a clean clone of commit 4ebd2b4, which calls ``make test``: ``signoff run signoff/limnand.toml`` and ``signoff run signoff/limnand_array.toml``. Plots: ``make datasheet-plots RUN=build/signoff/limnand``
+     - ``.ci/run`` on a clean clone of commit 329d3d3, which calls ``make test``: ``signoff run signoff/limnand.toml`` and ``signoff run signoff/limnand_array.toml``. Plots: ``make datasheet-plots RUN=build/signoff/limnand``
      - tt, ss_hot, ff_hot, sf_cold, fs_hot, and ss_hot at 1.0 V, 0 C
    * - B
      - ``signoff sim signoff/limnand.toml leakage --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0``

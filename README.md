@@ -31,7 +31,7 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 4ebd2b4 with
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 329d3d3 with
 an empty HOME (`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
 signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The
 datasheet (doc/datasheet.rst) gives the figures of every row at every corner. The benches
@@ -135,31 +135,30 @@ have waited for a core, and these are upper bounds of its CPU time):
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
-| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.1 to 7.6 min | 39.4 min |
-| limnand | pattern | 6 (five corners and the stretch row) | 6.1 to 6.8 min | 38.7 min |
-| limnand | offset | 80 (40 samples at two common modes) | 11 to 22 s | 18.0 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 6.3 to 7.6 min | 43.8 min |
+| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 5.4 to 8.0 min | 40.9 min |
+| limnand | offset | 80 (40 samples at two common modes) | 11 to 34 s | 21.4 min |
 | limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.2 min |
-| limnand | decoder | 5 | 3.0 to 3.3 min | 15.7 min |
-| limnand | read_short | 8 mismatch samples | 1.7 to 2.1 min | 15.3 min |
-| limnand | words | 1 | 12.0 min | 12.0 min |
-| limnand | dac | 5 | 70 to 75 s | 6.0 min |
-| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 17 to 23 s | 5.1 min |
-| limnand | test_code | 5 | 46 to 51 s | 4.0 min |
-| limnand | startup | 5 | 38 to 41 s | 3.3 min |
-| limnand | leakage, leakage_load | 1 each | 1.6, 2.2 min | 3.8 min |
-| limnand | bist_flow | 1 | 1.3 min | 1.3 min |
+| limnand | decoder | 5 | 3.0 to 3.5 min | 16.0 min |
+| limnand | read_short | 8 mismatch samples | 1.6 to 1.9 min | 14.0 min |
+| limnand | words | 1 | 10.9 min | 10.9 min |
+| limnand | dac | 5 | 59 to 63 s | 5.1 min |
+| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.8 min |
+| limnand | startup | 5 | 48 to 56 s | 4.4 min |
+| limnand | test_code | 5 | 43 to 47 s | 3.7 min |
+| limnand | leakage, leakage_load | 1 each | 2.4, 1.8 min | 4.2 min |
+| limnand | bist_flow | 1 | 1.4 min | 1.4 min |
+| limnand | model_dac | 1 | 24 s | 0.4 min |
 | limnand | bist, bist_reset | 1 each | 1 s or less | |
-| limnand | four faults | 1 to 5 each | | 7.4 min of wall time |
-| limnand_array | precharge_time | 4 | 1.0 to 1.4 min | 4.9 min |
-| limnand_array | leakage | 1 | 2.7 min | 2.7 min |
+| limnand | four faults | 1 to 5 each | | 3.1 min of wall time |
+| limnand_array | precharge_time | 4 | 1.4 to 1.9 min | 6.2 min |
+| limnand_array | leakage | 1 | 3.8 min | 3.8 min |
 
-CI's wall time was 34 min 58 s (191 CPU-min of user time) on the developer machine with 8
-cores, 5 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
-1628 s for its rows and 443 s for its faults, whose wall time was set by the DAC fault's
-rerun of a whole model run. That fault's row now reads the model's DAC part alone
-(bench model_dac, 30 s at tt), which is expected to take about 6 min off the faults, but
-no whole CI run has measured it yet. The pattern and model benches are above the 5 and 6
-CPU-min a run that the plan budgets.
+CI's wall time was 31 min 6 s (188 CPU-min of user time) on the developer machine with 8
+cores, 1 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
+1647 s for its rows and 184 s for its faults. An earlier CI run of commit 4ebd2b4, in which
+the DAC fault reran a whole model run, took 34 min 58 s and gave the same figures. The
+pattern and model benches are above the 5 and 6 CPU-min a run that the plan budgets.
 
 ## Layout
 
