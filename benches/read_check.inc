@@ -42,7 +42,8 @@ while r < length(reads)
   let clock_from = rise - 1n
   let tclock = 0
   meas tran tclock when v(clk)=$&half rise=1 from=$&clock_from
-  if (tline lt rise) | (tsense lt rise) | (tkick lt rise) | (tclock lt clock_from)
+  * CLK must rise ahead of the wordline it starts, or the edge found is the wrong one.
+  if (tline lt rise) | (tsense lt rise) | (tkick lt rise) | (tclock lt clock_from) | (tclock gt tline)
     let missing = 1
   end
   meas tran reference find v(xm.vref) at=$&tsense

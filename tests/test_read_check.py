@@ -173,6 +173,13 @@ def test_other_missing_nets_fail(tmp_path, cut):
     assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
 
 
+def test_inverted_clock_fails(tmp_path):
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    inverted = deck(reads).replace("VCLK clk 0 pulse(0 %g" % VDD, "VCLK clk 0 pulse(%g 0" % VDD)
+    out = ngspice(tmp_path, inverted, "check.sp", timeout=120)
+    assert not figures_in(out.stdout) and "Error: the read check lacks" in out.stdout
+
+
 def test_wordline_that_never_rises_fails(tmp_path):
     reads = [read(0, CHECKER), read(5, INVERSE)]
     out = ngspice(tmp_path, deck(reads).replace("VRWL5 rwl5 0 ", "VRWL5 rwl5 0 0\n* "), "check.sp", timeout=120)
