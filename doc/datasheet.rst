@@ -141,7 +141,8 @@ Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 
 (sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C), with the kit's worst-case passives at the
 1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
 precharge row from their extracted netlists (capacitance only) inside the schematic
-periphery. The runs are listed at the end.
+periphery. Every figure in this section comes from run A, except the array leakage at tt,
+ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the end.
 
 .. list-table::
    :header-rows: 1

@@ -493,20 +493,28 @@ Trim mux, BIST and model
 - The first code-step deck timed every step from DAC bit 4. The last step, from code 0
   back to the fixed code 15 when TEST falls, leaves bit 4 low, so its edge was never found
   and the run gave 2024 ns. The deck now times each step from bit 0, which changes at every
-  step, and prints no figures when a step's bit or VREF does not move.
+  step, and prints no figures when a step's bit or VREF does not move (``signoff sim
+  signoff/limnand.toml test_code --corner tt --samples 0``, before and after).
 - The first macro model of the bist bench corrupted reads made fewer than 8 cycles after
   a code change. The BIST writes 16 words before its first read at a code, so a sequencer
   without the wait still passed. The model now counts any access within 160 ns of a code
-  change at the DAC as a miss.
+  change at the DAC as a miss (``python3 benches/bist/run.py bench`` with the wait removed
+  from a copy of the RTL).
 - The BIST flow's clock tree with a 100 um buffer distance left the root driving all 16
   leaf buffers, past the Liberty fanout limit of 8. At 20 um every tree buffer drives 2 to 5
   (``bash flow/bist/run.sh``).
 - signoff took a model margin error under about 0.5 mV for a figure that had lost its
-  unit's prefix and reported the row as not measured (tt and sf_cold). The model bench now
-  lists margin_error_mv and ber under as_printed.
+  unit's prefix and reported the row as not measured (``signoff sim signoff/limnand.toml
+  model --corner tt --samples 0``, and the same at sf_cold). The model bench now lists
+  margin_error_mv and ber under as_printed.
 - At ss, 1.0 V and 0 C the nominal comparator has no trip point at 0.5 VDD and first
   resolves at 0.5078 VDD, so the bisection at that common mode found nothing. The model
   bench then searches for the level where the comparator resolves 40 mV either way, and
   the model fails every code below it. The BIST returns code 12 from the window 0 to 24
   there (``signoff sim signoff/limnand.toml model --corner ss_hot --samples 0``, the row's
   1.0 V, 0 C point).
+- With the DAC fault's row on the whole model bench, the fault reran a 6 to 7 min model
+  run after every row had finished, so the faults took 443 s and CI 34 min 58 s (``.ci/run``
+  at commit 4ebd2b4). The row now reads the model's DAC part alone (bench model_dac, 24 s),
+  and the faults took 184 s and CI 31 min 6 s (``.ci/run`` at commit 329d3d3). CI is still
+  1 min past its aim, which is on signoff/pending.
