@@ -157,7 +157,9 @@ have waited for a core, and these are upper bounds of its CPU time):
 CI's wall time was 31 min 6 s (188 CPU-min of user time) on the developer machine with 8
 cores, 1 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
 1647 s for its rows and 184 s for its faults. An earlier CI run of commit 4ebd2b4, in which
-the DAC fault reran a whole model run, took 34 min 58 s and gave the same figures. The
+the DAC fault reran a whole model run, took 34 min 58 s and gave the same figures, and a
+later one of commit 98d350f took 33 min 16 s (200 CPU-min; rows 1730 s, faults 235 s), again
+with the same figures, so the wall time varies by about 2 min from run to run. The
 pattern and model benches are above the 5 and 6 CPU-min a run that the plan budgets.
 
 ## Layout
