@@ -17,15 +17,19 @@ XCODE4 d4 code4_in vdd 0 sg13g2_buf_1
 XDAC d0 d1 d2 d3 d4 vref vdd 0 limnand_dac
 CVREF vref 0 5.2f   $ 56 um of Metal2 along the comparator row
 
+* FLOOR PULL
+* Open in cases 1 and 2. Case 3 pulls VREF 30 mV below its code-31 level
+* through 100k, which leaves the DAC's decap and lowers its impedance by
+* about a tenth.
+VPULL pull 0 DC 0
+RPULL pull vref 1e12
+
 * SENSE ENABLES
-* SAEB falls one dlygate4sd3 after SAE and rises with its fall. Two sense
-* cycles are run, with the bitline levels swapped between them.
-VCLK clk 0 PULSE(0 {vdd} 4n 100p 100p 4n 10n)
-XSAEIN sae_in clk vdd 0 sg13g2_buf_2
-XSAEBUF sae sae_in vdd 0 sg13g2_buf_8
-XSAEDLY sae_late sae_in vdd 0 sg13g2_dlygate4sd3_1
-XSAEBGATE saeb_in sae_in sae_late vdd 0 sg13g2_nand2_1
-XSAEBBUF saeb saeb_in vdd 0 sg13g2_buf_8
+* The macro's sense timer on VREF. Two sense cycles are run, with the bitline
+* levels swapped between them.
+VCLK clk 0 PULSE(0 {vdd} 3.5n 100p 100p 5.5n 10n)
+XSAEIN saei clk vdd 0 sg13g2_buf_2
+XTIMER saei vref sae saeb vdd 0 limnand_sense_timer
 CSAE sae 0 4f
 CSAEB saeb 0 4f
 
@@ -162,15 +166,16 @@ set void = 0
 * CASES
 * Case 1 is code 31 with the inputs 80 mV either side of VREF. Case 2 is the
 * highest-VREF code with VREF at or below VDD - 120 mV, with a 1 at VDD - 40 mV
-* and a 0 at VREF - 80 mV. Even comparators see a 1 first, odd ones a 0.
+* and a 0 at VREF - 80 mV. Case 3 is VREF 30 mV below code 31, with the inputs
+* 80 mV either side. Even comparators see a 1 first, odd ones a 0.
 let case = 1
-while case le 2
+while case le 3
 
   * CODE
-  if case = 1
-    set code = 31
-  else
+  if case = 2
     set code = 0
+  else
+    set code = 31
   end
   set searching = 1
   while $searching = 1
@@ -185,7 +190,7 @@ while case le 2
     let level_now = v(vref)
     set level = "$&level_now"
     destroy all
-    if case = 1
+    if case ne 2
       set searching = 0
     else
       if $level le supply_level - 0.12
@@ -204,11 +209,53 @@ while case le 2
     end
   end
 
+  * FLOOR
+  * The pull source is found by the secant method on VREF, at most three steps
+  * from two guesses, to within 0.1 mV of the target. Shell variables carry the
+  * levels, because destroy removes the vectors of each operating point.
+  if case = 3
+    let target = $level - 0.03
+    set target = "$&target"
+    alter rpull = 100k
+    set pull_a = $level
+    set vref_a = $level
+    let guess = $level - 0.5
+    set pull_b = "$&guess"
+    alter vpull dc = $pull_b
+    op
+    let found = v(vref)
+    set vref_b = "$&found"
+    destroy all
+    let iteration = 0
+    while iteration lt 3
+      let missed = abs($vref_b - $target)
+      if missed lt 0.01m
+        break
+      end
+      let guess = $pull_b + ($target - $vref_b) * ($pull_b - $pull_a) / ($vref_b - $vref_a)
+      set pull_a = $pull_b
+      set vref_a = $vref_b
+      set pull_b = "$&guess"
+      alter vpull dc = $pull_b
+      op
+      let found = v(vref)
+      set vref_b = "$&found"
+      destroy all
+      let iteration = iteration + 1
+    end
+    let missed = abs($vref_b - $target)
+    if missed gt 0.1m
+      echo Error: the floor pull missed its target by more than 0.1 mV
+      set void = 1
+    end
+    set level = $vref_b
+  end
+
   * LEVELS
-  if case = 1
-    let one = $level + 0.08
-  else
+  if case = 2
     let one = supply_level - 0.04
+  else
+    let one = $level + 0.08
   end
   let zero = $level - 0.08
   if one gt $highest
@@ -219,11 +266,18 @@ while case le 2
     let case1_vref_v = $level
     let case1_one_v = one
     let case1_zero_v = zero
-  else
+  end
+  if case = 2
     let case2_code = $code
     let case2_vref_v = $level
     let case2_one_v = one
     let case2_zero_v = zero
+  end
+  if case = 3
+    let case3_code = $code
+    let case3_vref_v = $level
+    let case3_one_v = one
+    let case3_zero_v = zero
   end
   let index = 0
   while index lt 16
@@ -294,6 +348,7 @@ else
   print vdd_v headroom_mv
   print case1_code case1_vref_v case1_one_v case1_zero_v
   print case2_code case2_vref_v case2_one_v case2_zero_v
+  print case3_code case3_vref_v case3_one_v case3_zero_v
   print errors
 end
 .endc

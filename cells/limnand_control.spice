@@ -1,6 +1,6 @@
 .subckt limnand_control CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
 + DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
-+ D12 D13 D14 D15 RE WE WDE PRE_N SAE SAEB VDD VSS
++ D12 D13 D14 D15 RE WE WDE PRE_N SAEI VDD VSS
 
 * CLOCK
 XCK CLKB CLK VDD VSS sg13g2_buf_4
@@ -57,19 +57,12 @@ XBD WDE WDEI VDD VSS sg13g2_buf_8
 XBP PRE_N HOLD VDD VSS sg13g2_buf_8
 
 * SENSE ENABLE
-* The delay chain runs from the gated read enable, so SAE can only rise in a read cycle
-* and falls with CLK.
+* The delay chain runs from the gated read enable, so SAEI can only rise in a read cycle
+* and falls with CLK. limnand_sense_timer makes SAE and SAEB from it.
 XS1 SD1 REI VDD VSS sg13g2_dlygate4sd3_1
 XS2 SD2 SD1 VDD VSS sg13g2_dlygate4sd3_1
 XS3 SD3 SD2 VDD VSS sg13g2_dlygate4sd3_1
 XS4 SD4 SD3 VDD VSS sg13g2_dlygate4sd3_1
 XS5 SD5 SD4 VDD VSS sg13g2_dlygate4sd3_1
 XSA SAEI SD5 REI VDD VSS sg13g2_and2_1
-XBSA SAE SAEI VDD VSS sg13g2_buf_8
-
-* SAEB falls one delay cell after SAE and rises with its fall. A dlygate4sd1 (190 ps at
-* tt) cut the race short at 0.5 VDD, so the window is a dlygate4sd3.
-XSB1 SBD SAEI VDD VSS sg13g2_dlygate4sd3_1
-XSB2 SAEBI SAEI SBD VDD VSS sg13g2_nand2_1
-XBSB SAEB SAEBI VDD VSS sg13g2_buf_8
 .ends

@@ -6,7 +6,8 @@
 * CONTROL AND DECODE
 XCTL CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10
 + DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE
-+ WE WDE PRE_N SAE SAEB VDD VSS limnand_control
++ WE WDE PRE_N SAEI VDD VSS limnand_control
+XTIM SAEI VREF SAE SAEB VDD VSS limnand_sense_timer
 XDEC A0 A1 A2 A3 RE WE RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + VDD VSS limnand_decoder

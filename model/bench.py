@@ -206,14 +206,11 @@ def dac(code, supply="vdd"):
 
 
 def sense_enables(source, supply="vdd"):
-    """SAE and SAEB made as limnand_control makes them from its gated enable."""
+    """SAE and SAEB made as the macro makes them from control's gated enable."""
     return "\n".join([
         source,
         f"XSAEI saei saei_s saei_s {supply} 0 sg13g2_and2_1",
-        f"XBSA sae saei {supply} 0 sg13g2_buf_8",
-        f"XSB1 sbd saei {supply} 0 sg13g2_dlygate4sd3_1",
-        f"XSB2 saebi saei sbd {supply} 0 sg13g2_nand2_1",
-        f"XBSB saeb saebi {supply} 0 sg13g2_buf_8",
+        f"XTIM saei vref sae saeb {supply} 0 limnand_sense_timer",
         "CWSAE sae 0 6f",
         "CWSAEB saeb 0 6f"])
 
@@ -302,7 +299,8 @@ XBDIN din din_s vdd 0 sg13g2_buf_4
 
 * CONTROL AND DECODER
 XCTL clk ren wen addr0 addr1 addr2 addr3 {' '.join(['din'] * 16)}
-+ a0 a1 a2 a3 {joined('d')} re we wde pre_n sae saeb vdd 0 limnand_control
++ a0 a1 a2 a3 {joined('d')} re we wde pre_n saei vdd 0 limnand_control
+XTIM saei vref sae saeb vdd 0 limnand_sense_timer
 XDEC a0 a1 a2 a3 re we {joined('rwl')} {joined('wwl')} vdd 0 limnand_decoder
 CWPRE_N pre_n 0 6f
 CWSAE sae 0 6f
@@ -330,10 +328,7 @@ XRR rwlr rer vdd vdd vdd 0 sg13g2_and3_2
 XROWR rwlr vdd 0 limnand_model_row
 VSAER saeir_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 XSAEIR saeir saeir_s saeir_s vdd 0 sg13g2_and2_1
-XBSAR saer saeir vdd 0 sg13g2_buf_8
-XSB1R sbdr saeir vdd 0 sg13g2_dlygate4sd3_1
-XSB2R saebir saeir sbdr vdd 0 sg13g2_nand2_1
-XBSBR saebr saebir vdd 0 sg13g2_buf_8
+XTIMR saeir vref saer saebr vdd 0 limnand_sense_timer
 CSAER saer 0 107f
 CSAEBR saebr 0 161f
 VPRER prer_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
@@ -494,11 +489,8 @@ VDD vdd 0 {vdd}
 
 * SENSE ENABLES
 VCLK clk 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0)
-XSAEIN sae_in clk vdd 0 sg13g2_buf_2
-XSAEBUF sae sae_in vdd 0 sg13g2_buf_8
-XSAEDLY sae_late sae_in vdd 0 sg13g2_dlygate4sd3_1
-XSAEBGATE saeb_in sae_in sae_late vdd 0 sg13g2_nand2_1
-XSAEBBUF saeb saeb_in vdd 0 sg13g2_buf_8
+XSAEIN saei clk vdd 0 sg13g2_buf_2
+XTIMER saei inm sae saeb vdd 0 limnand_sense_timer
 CSAE sae 0 95f
 CSAEB saeb 0 145f
 

@@ -17,15 +17,14 @@ R1 X A 1
 .ends
 """
 
-# The sense enables' delay gate as an RC of 0.3 ns, their NAND as an ideal gate, and the
-# bitline's drain junctions as an open.
+# The sense timer as a wire to SAE and an SAEB that falls 0.3 ns after SAEI rises (an RC
+# and an ideal NAND) and rises with its fall, and the bitline's drain junctions as an open.
 SENSE_ENABLE_CELLS = """
-.subckt sg13g2_dlygate4sd3_1 X A VDD VSS
-R1 X A 1k
-C1 X VSS 0.3p
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-B1 Y VSS V = V(VDD) - V(A) * V(B) / V(VDD)
+.subckt limnand_sense_timer SAEI VREF SAE SAEB VDD VSS
+R1 SAE SAEI 1
+R2 late SAEI 1k
+C2 late VSS 0.3p
+B1 SAEB VSS V = V(VDD) - V(SAEI) * V(late) / V(VDD)
 .ends
 .subckt sg13_lv_nmos d g s b w=1u l=1u
 R1 d s 1e12

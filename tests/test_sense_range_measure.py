@@ -5,9 +5,9 @@ import pytest
 from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
 
 # STAND-IN CELLS
-# The DAC gives VREF = VDD (0.85 - 0.011 code), so code 31 gives 0.509 VDD and code 0,
-# at 0.85 VDD, is already at or below VDD - 120 mV at 1.2 V. The delay gate is an RC of
-# 0.3 ns. Each comparator decides sign (INP - INM) while SAE and SAEB are high and holds
+# The DAC gives VREF = VDD (0.85 - 0.011 code) through 10k, so code 31 gives 0.509 VDD,
+# code 0, at 0.85 VDD, is already at or below VDD - 120 mV at 1.2 V, and the floor case's
+# pull through 100k can move VREF. The sense timer ends the window 0.3 ns after it opens. Each comparator decides sign (INP - INM) while SAE and SAEB are high and holds
 # Q otherwise; sign is -1 for the comparators listed in WRONG. From STALL_T on, a source
 # with no solution stops the transient run.
 CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
@@ -15,7 +15,8 @@ CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
 R1 X A 1
 .ends
 .subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
-BREF VREF VSS V = V(VDD) * (0.85 - 0.011 * (V(D0) + 2 * V(D1) + 4 * V(D2) + 8 * V(D3) + 16 * V(D4)) / V(VDD))
+BREF ideal VSS V = V(VDD) * (0.85 - 0.011 * (V(D0) + 2 * V(D1) + 4 * V(D2) + 8 * V(D3) + 16 * V(D4)) / V(VDD))
+RREF ideal VREF 10k
 .ends
 .subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS sign=1
 BDECIDE VSS Q I = V(SAE) > V(VDD) / 2 && V(SAEB) > V(VDD) / 2 ? 0.1 * ((sign * (V(INP) - V(INM)) > 0 ? V(VDD) : 0) - V(Q)) : 0
@@ -27,7 +28,7 @@ RSTALL stall VSS 1k
 .ends
 """
 
-FIGURES = ("errors", "case1_code", "case1_vref_v", "case2_code", "case2_vref_v")
+FIGURES = ("errors", "case1_code", "case1_vref_v", "case2_code", "case2_vref_v", "case3_code", "case3_vref_v")
 
 
 def run(tmp_path, wrong=(), stall_ns=1e6, cut=None, paste=""):
@@ -51,21 +52,22 @@ def test_right_comparators(tmp_path):
     figures, log = run(tmp_path)
     assert set(figures) == set(FIGURES), log[-2000:]
     assert figures["errors"] == 0
-    assert figures["case1_code"] == 31 and figures["case2_code"] == 0
+    assert figures["case1_code"] == 31 and figures["case2_code"] == 0 and figures["case3_code"] == 31
     assert figures["case1_vref_v"] == pytest.approx(1.2 * (0.85 - 0.011 * 31), abs=1e-3)
     assert figures["case2_vref_v"] == pytest.approx(1.2 * 0.85, abs=1e-3)
+    assert figures["case3_vref_v"] == pytest.approx(1.2 * (0.85 - 0.011 * 31) - 0.03, abs=0.2e-3)
 
 
 def test_every_comparator_inverted(tmp_path):
-    # Two sense cycles in each of two cases for each of 16 comparators.
+    # Two sense cycles in each of three cases for each of 16 comparators.
     figures, log = run(tmp_path, wrong=range(16))
-    assert figures["errors"] == 64, log[-2000:]
+    assert figures["errors"] == 96, log[-2000:]
 
 
 @pytest.mark.parametrize("wrong", [(3,), (12,), (0, 15)])
 def test_some_comparators_inverted(tmp_path, wrong):
     figures, log = run(tmp_path, wrong=wrong)
-    assert figures["errors"] == 4 * len(wrong), log[-2000:]
+    assert figures["errors"] == 6 * len(wrong), log[-2000:]
 
 
 # NO MEASUREMENT
@@ -85,7 +87,7 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_open_output_counts(tmp_path):
-    # Q5 and QB5 keep only their loads and sit at 0 V, wrong in both cycles of both cases.
+    # Q5 and QB5 keep only their loads and sit at 0 V, wrong in both cycles of each of three cases.
     line = "XCMP5 bl5 vref sae saeb q5 qb5 vdd 0 limnand_comparator"
     figures, log = run(tmp_path, cut=line, paste=line.replace(" q5 qb5 ", " q5_open qb5_open "))
-    assert figures["errors"] == 4, log[-2000:]
+    assert figures["errors"] == 6, log[-2000:]
