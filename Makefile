@@ -6,7 +6,7 @@ CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES := dac startup test_code sense_range offset decoder leakage read_short
 
-.PHONY: run test netlists trim gds plots datasheet-plots crossings
+.PHONY: run test netlists trim gds plots datasheet-plots crossings offset-seeds sense-sweep
 
 # Read pattern at tt on the extracted array and precharge row
 run: gds
@@ -67,3 +67,18 @@ crossings:
 	    || echo "signoff sim exited $$?" >> build/crossings/$$bench.txt; \
 	done
 	$(PYTHON) crossings/record.py build/crossings crossings/record.md
+
+# Comparator offset over 200 seeds at tt; commit sense/offset_seeds.md and .csv
+offset-seeds: gds
+	rm -rf build/offset_seeds
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 --at vcm_ratio=0.5,0.75 -j $(JOBS) \
+	  --out build/offset_seeds > build/offset_seeds.txt 2>&1 || echo "signoff sim exited $$?" >> build/offset_seeds.txt
+	$(PYTHON) sense/record.py offset build/offset_seeds/spec/offset sense/offset_seeds.md sense/offset_seeds.csv
+
+# Sense range at every code and corner, nominal devices; commit sense/sweep.md
+sense-sweep: gds
+	rm -rf build/sense_sweep
+	$(SIGNOFF) sim $(CONFIG) sense_range --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 \
+	  --at sweep_code=$(CODES) -j $(JOBS) --out build/sense_sweep > build/sense_sweep.txt 2>&1 \
+	  || echo "signoff sim exited $$?" >> build/sense_sweep.txt
+	$(PYTHON) sense/record.py sweep build/sense_sweep.txt sense/sweep.md

@@ -26,12 +26,19 @@ save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 
 + dout14 dout15 xm.rbl0 xm.rbl1 xm.rbl2 xm.rbl3 xm.rbl4 xm.rbl5 xm.rbl6 xm.rbl7 xm.rbl8 xm.rbl9
 + xm.rbl10 xm.rbl11 xm.rbl12 xm.rbl13 xm.rbl14 xm.rbl15 xm.vref xm.sae xm.rwl0 xm.rwl5 xm.rwl10
 + xm.rwl15 vddm#branch vdda#branch
++ xm.saeb xm.xsa0.drive_p xm.xsa0.drive_m xm.xsa1.drive_p xm.xsa1.drive_m xm.xsa2.drive_p
++ xm.xsa2.drive_m xm.xsa3.drive_p xm.xsa3.drive_m xm.xsa4.drive_p xm.xsa4.drive_m xm.xsa5.drive_p
++ xm.xsa5.drive_m xm.xsa6.drive_p xm.xsa6.drive_m xm.xsa7.drive_p xm.xsa7.drive_m xm.xsa8.drive_p
++ xm.xsa8.drive_m xm.xsa9.drive_p xm.xsa9.drive_m xm.xsa10.drive_p xm.xsa10.drive_m xm.xsa11.drive_p
++ xm.xsa11.drive_m xm.xsa12.drive_p xm.xsa12.drive_m xm.xsa13.drive_p xm.xsa13.drive_m
++ xm.xsa14.drive_p xm.xsa14.drive_m xm.xsa15.drive_p xm.xsa15.drive_m
 tran 0.5n 316n
 
 compose reads values 4 5 6 7 12 13 14 15
 compose addrs values 0 5 10 15 0 5 10 15
 compose datas values 43690 21845 43690 21845 21845 43690 21845 43690
 .include read_check.inc
+.include decision_check.inc
 
 * Back-to-back reads of cycles 4 to 7, macro rails only.
 meas tran iperiph avg vddm#branch from=85n to=165n

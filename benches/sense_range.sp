@@ -155,7 +155,9 @@ XQBLOAD15 qb15_load qb15 vdd 0 sg13g2_buf_2
 
 .save v(vref) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
 
+.param sweep_code=-1
 .csparam supply_level={vdd}
+.csparam sweep_code={sweep_code}
 
 .control
 set noaskquit
@@ -167,15 +169,26 @@ set void = 0
 * Case 1 is code 31 with the inputs 80 mV either side of VREF. Case 2 is the
 * highest-VREF code with VREF at or below VDD - 120 mV, with a 1 at VDD - 40 mV
 * and a 0 at VREF - 80 mV. Case 3 is VREF 30 mV below code 31, with the inputs
-* 80 mV either side. Even comparators see a 1 first, odd ones a 0.
+* 80 mV either side. Even comparators see a 1 first, odd ones a 0. A sweep_code
+* of 0 or more runs case 4 alone, that code with the inputs 80 mV either side
+* and the 1 at most VDD - 40 mV (make sense-sweep).
 let case = 1
-while case le 3
+let last_case = 3
+if sweep_code ge 0
+  let case = 4
+  let last_case = 4
+end
+while case le last_case
 
   * CODE
   if case = 2
     set code = 0
   else
     set code = 31
+  end
+  if case = 4
+    let sweep = sweep_code
+    set code = "$&sweep"
   end
   set searching = 1
   while $searching = 1
@@ -257,6 +270,9 @@ while case le 3
   else
     let one = $level + 0.08
   end
+  if (case = 4) & (one gt supply_level - 0.04)
+    let one = supply_level - 0.04
+  end
   let zero = $level - 0.08
   if one gt $highest
     set highest = "$&one"
@@ -278,6 +294,12 @@ while case le 3
     let case3_vref_v = $level
     let case3_one_v = one
     let case3_zero_v = zero
+  end
+  if case = 4
+    let case4_code = $code
+    let case4_vref_v = $level
+    let case4_one_v = one
+    let case4_zero_v = zero
   end
   let index = 0
   while index lt 16
@@ -346,9 +368,13 @@ if $void = 1
   echo Error: no decisions were counted
 else
   print vdd_v headroom_mv
-  print case1_code case1_vref_v case1_one_v case1_zero_v
-  print case2_code case2_vref_v case2_one_v case2_zero_v
-  print case3_code case3_vref_v case3_one_v case3_zero_v
+  if sweep_code ge 0
+    print case4_code case4_vref_v case4_one_v case4_zero_v
+  else
+    print case1_code case1_vref_v case1_one_v case1_zero_v
+    print case2_code case2_vref_v case2_one_v case2_zero_v
+    print case3_code case3_vref_v case3_one_v case3_zero_v
+  end
   print errors
 end
 .endc

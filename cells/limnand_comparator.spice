@@ -4,12 +4,12 @@
 * SAE is on the upper NMOS so that the input device's drain stays low when SAE
 * rises. The input NMOS is long, so it sets the pull-down current and the race
 * follows the input even with VREF near VDD, where the input PMOS is off.
-XMI0A down_p SAE stack_p VSS sg13_lv_nmos w=2.0u l=0.13u
-XMI0B stack_p INP VSS VSS sg13_lv_nmos w=1.4u l=0.7u    $ 0.98 um2, 5.6 mV pair
+XMI0A down_p SAE stack_p VSS sg13_lv_nmos w=4.0u l=0.13u
+XMI0B stack_p INP VSS VSS sg13_lv_nmos w=2.0u l=0.7u    $ 0.98 um2, 5.6 mV pair
 XMI0C down_p SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI0D down_p INP VDD VDD sg13_lv_pmos w=1.2u l=1.0u     $ weak, and its overlap offsets part of the kickback
-XMI1A down_m SAE stack_m VSS sg13_lv_nmos w=2.0u l=0.13u
-XMI1B stack_m INM VSS VSS sg13_lv_nmos w=1.4u l=0.7u
+XMI1A down_m SAE stack_m VSS sg13_lv_nmos w=4.0u l=0.13u
+XMI1B stack_m INM VSS VSS sg13_lv_nmos w=2.0u l=0.7u
 XMI1C down_m SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI1D down_m INM VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 
@@ -17,23 +17,23 @@ XMI1D down_m INM VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 * The SAEB NMOS is wide so that the drive threshold is set by the matched
 * pair below it.
 XMI2A drive_p SAEB mid_p VSS sg13_lv_nmos w=3.0u l=0.13u
-XMI2B mid_p down_p VSS VSS sg13_lv_nmos w=2.0u l=0.5u
+XMI2B mid_p down_p VSS VSS sg13_lv_nmos w=4.0u l=0.5u
 XMI2C drive_p SAEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMI2D drive_p down_p VDD VDD sg13_lv_pmos w=2.0u l=0.25u
+XMI2D drive_p down_p VDD VDD sg13_lv_pmos w=4.0u l=0.5u
 XMI3A drive_m SAEB mid_m VSS sg13_lv_nmos w=3.0u l=0.13u
-XMI3B mid_m down_m VSS VSS sg13_lv_nmos w=2.0u l=0.5u
+XMI3B mid_m down_m VSS VSS sg13_lv_nmos w=4.0u l=0.5u
 XMI3C drive_m SAEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMI3D drive_m down_m VDD VDD sg13_lv_pmos w=2.0u l=0.25u
+XMI3D drive_m down_m VDD VDD sg13_lv_pmos w=4.0u l=0.5u
 
 * CROSS-COUPLED CORE
-XMI4A core_p core_m tail_p VSS sg13_lv_nmos w=1.5u l=0.25u
-XMI4B tail_p drive_p VSS VSS sg13_lv_nmos w=1.5u l=0.25u
-XMI4C core_p core_m VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XMI4D core_p drive_p VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XMI5A core_m core_p tail_m VSS sg13_lv_nmos w=1.5u l=0.25u
-XMI5B tail_m drive_m VSS VSS sg13_lv_nmos w=1.5u l=0.25u
-XMI5C core_m core_p VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XMI5D core_m drive_m VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMI4A core_p core_m tail_p VSS sg13_lv_nmos w=2.0u l=0.35u
+XMI4B tail_p drive_p VSS VSS sg13_lv_nmos w=2.0u l=0.35u
+XMI4C core_p core_m VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMI4D core_p drive_p VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMI5A core_m core_p tail_m VSS sg13_lv_nmos w=2.0u l=0.35u
+XMI5B tail_m drive_m VSS VSS sg13_lv_nmos w=2.0u l=0.35u
+XMI5C core_m core_p VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMI5D core_m drive_m VDD VDD sg13_lv_pmos w=2.0u l=0.35u
 
 * OUTPUT LATCH
 * Kept small because its gate load on the core depends on the stored bit, and

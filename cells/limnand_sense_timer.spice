@@ -8,8 +8,8 @@ XBSA SAE SAEI VDD VSS sg13g2_buf_8
 * side of every comparator does. That side wins a read-0, which is the slower read.
 * The input NMOS is narrower than the comparator's, so the replica finishes its race
 * later than every comparator by a share of the race time.
-XMRA rdown SAE rstack VSS sg13_lv_nmos w=2.0u l=0.13u
-XMRB rstack VREF VSS VSS sg13_lv_nmos w=1.0u l=0.7u
+XMRA rdown SAE rstack VSS sg13_lv_nmos w=4.0u l=0.13u
+XMRB rstack VREF VSS VSS sg13_lv_nmos w=1.4u l=0.7u
 XMRC rdown SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRD rdown VREF VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 
@@ -17,13 +17,13 @@ XMRD rdown VREF VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 * The comparator's drive gate with its SAEB input held high, loaded by a copy of the
 * core gate that it drives.
 XMR2A rdrive VDD rmid VSS sg13_lv_nmos w=3.0u l=0.13u
-XMR2B rmid rdown VSS VSS sg13_lv_nmos w=2.0u l=0.5u
+XMR2B rmid rdown VSS VSS sg13_lv_nmos w=4.0u l=0.5u
 XMR2C rdrive VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMR2D rdrive rdown VDD VDD sg13_lv_pmos w=2.0u l=0.25u
-XMR4A rcore VDD rtail VSS sg13_lv_nmos w=1.5u l=0.25u
-XMR4B rtail rdrive VSS VSS sg13_lv_nmos w=1.5u l=0.25u
-XMR4C rcore VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XMR4D rcore rdrive VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMR2D rdrive rdown VDD VDD sg13_lv_pmos w=4.0u l=0.5u
+XMR4A rcore VDD rtail VSS sg13_lv_nmos w=2.0u l=0.35u
+XMR4B rtail rdrive VSS VSS sg13_lv_nmos w=2.0u l=0.35u
+XMR4C rcore VDD VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMR4D rcore rdrive VDD VDD sg13_lv_pmos w=2.0u l=0.35u
 
 * SENSE END
 * SAEB falls once the replica's drive node rises, and rises again with SAEI.

@@ -28,7 +28,8 @@ RSTALL stall VSS 1k
 .ends
 """
 
-FIGURES = ("errors", "case1_code", "case1_vref_v", "case2_code", "case2_vref_v", "case3_code", "case3_vref_v")
+FIGURES = ("errors", "case1_code", "case1_vref_v", "case2_code", "case2_vref_v", "case3_code", "case3_vref_v",
+           "case4_code", "case4_vref_v")
 
 
 def run(tmp_path, wrong=(), stall_ns=1e6, cut=None, paste=""):
@@ -50,7 +51,7 @@ def run(tmp_path, wrong=(), stall_ns=1e6, cut=None, paste=""):
 # KNOWN ANSWERS
 def test_right_comparators(tmp_path):
     figures, log = run(tmp_path)
-    assert set(figures) == set(FIGURES), log[-2000:]
+    assert set(figures) == set(FIGURES) - {"case4_code", "case4_vref_v"}, log[-2000:]
     assert figures["errors"] == 0
     assert figures["case1_code"] == 31 and figures["case2_code"] == 0 and figures["case3_code"] == 31
     assert figures["case1_vref_v"] == pytest.approx(1.2 * (0.85 - 0.011 * 31), abs=1e-3)
@@ -91,3 +92,18 @@ def test_open_output_counts(tmp_path):
     line = "XCMP5 bl5 vref sae saeb q5 qb5 vdd 0 limnand_comparator"
     figures, log = run(tmp_path, cut=line, paste=line.replace(" q5 qb5 ", " q5_open qb5_open "))
     assert figures["errors"] == 6, log[-2000:]
+
+
+# SWEEP
+@pytest.mark.parametrize("code", [0, 7, 31])
+def test_sweep_runs_one_code(tmp_path, code):
+    figures, log = run(tmp_path, cut=".param sweep_code=-1", paste=f".param sweep_code={code}")
+    assert figures["errors"] == 0, log[-2000:]
+    assert figures["case4_code"] == code
+    assert figures["case4_vref_v"] == pytest.approx(1.2 * (0.85 - 0.011 * code), abs=1e-3)
+    assert "case1_code" not in figures
+
+
+def test_sweep_counts_inverted_comparators(tmp_path):
+    figures, log = run(tmp_path, wrong=(2, 9), cut=".param sweep_code=-1", paste=".param sweep_code=20")
+    assert figures["errors"] == 4, log[-2000:]
