@@ -5,10 +5,14 @@ limnand reference start-up and code-step time constant
 .param hold_time=2.1u
 .param step_time=2.6u
 .param stop_time=3.1u
+.param fast_ramp_time=10n
+.param fast_stop_time=510n
 .csparam supply_level={vdd}
 .csparam hold_end={hold_time}
 .csparam step_start={step_time}
 .csparam run_end={stop_time}
+.csparam fast_ramp_end={fast_ramp_time}
+.csparam fast_end={fast_stop_time}
 
 * SUPPLY RAMP
 VDD vdd 0 PWL(0 0 {ramp_time} {vdd})
@@ -92,6 +96,30 @@ let tau_ns = 1e9 * (time_63 - edge_time)
 let tau_tail_ns = 1e9 * (time_86 - time_63)
 let vref_trim_mv = 1000 * vref_final
 print settle_ns tau_ns tau_tail_ns vref_trim_mv
+
+* FAST RAMP
+* The same cells start again from zero on a 10 ns ramp, with the trim code from
+* power-up. Settling is timed from the ramp's end, because on the 1 us ramp VREF
+* follows VDD through the decap split and the figure above measures the ramp.
+alterparam ramp_time=$&fast_ramp_end
+reset
+tran 0.5n $&fast_end
+let fast_final_start = fast_end - 50n
+meas tran vref_fast_final avg v(vref) from=$&fast_final_start to=$&fast_end
+let fast_error = abs(v(vref) - vref_fast_final) * (time lt fast_end)
+meas tran fast_settle_time when fast_error=0.002 fall=last
+let settle_fast_ns = 1e9 * (fast_settle_time - fast_ramp_end)
+
+* A supply that has not reached 95% by the ramp's end gives no figure. A failed
+* measure keeps the value set here.
+let fast_supply_95 = 0.95 * supply_level
+let fast_supply_time = fast_end
+meas tran fast_supply_time when v(vdd)=$&fast_supply_95 rise=1
+if fast_supply_time gt fast_ramp_end
+  echo Error: the supply missed 95% by the end of the fast ramp
+else
+  print settle_fast_ns
+end
 .endc
 
 .end

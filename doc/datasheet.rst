@@ -134,6 +134,11 @@ whole code range or a TEST change through the trim mux with 16 comparators and t
 precharge row on VREF (row test_code_settle, run A). VREF returns to the TRIM code with a
 time constant of at most 13.8 ns at ss_hot when TEST falls (row reference_tau, run A).
 
+At power-up VREF comes within 2 mV of its level at most 26.6 ns after the end of a 10 ns
+supply ramp, at ss_hot (row reference_startup_fast, run D). On a 1 us ramp it follows VDD
+through the decoupling split and settles 47.8 to 48.9 ns after VDD passes 95% (row
+reference_startup, run A).
+
 Figures at every corner
 -----------------------
 
@@ -142,7 +147,8 @@ Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 
 1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
 precharge row from their extracted netlists (capacitance only) inside the schematic
 periphery. Every figure in this section comes from run A, except the array leakage at tt,
-ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the end.
+ss_hot, sf_cold and fs_hot, which comes from run B, and the start-up on the 10 ns ramp,
+which comes from run D. The runs are listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +224,20 @@ ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the e
      - 17.1
      - 25.3
      - 30 or less, schematic
-   * - Reference start-up (ns)
+   * - Reference start-up on a 1 us ramp, from 95% of VDD (ns)
      - 48.4
      - 48.9
      - 48.6
      - 47.8
      - 48.8
      - 1000 or less, schematic
+   * - Reference start-up on a 10 ns ramp, from its end (ns)
+     - 13.2
+     - 26.6
+     - 11.2
+     - 18.0
+     - 12.6
+     - 200 or less, schematic (run D)
    * - VREF time constant (ns)
      - 7.8
      - 13.8
@@ -546,3 +559,6 @@ Runs
    * - C
      - ``make trim JOBS=3`` (record trim/record.csv)
      - tt
+   * - D
+     - ``signoff sim signoff/limnand.toml startup --corner C --samples 0 -j 1``, one corner at a time
+     - the five corners

@@ -35,6 +35,16 @@ Reference DAC
 - With 1.0 pF of cmim and the enlarged comparator inputs, tau was 17.0 ns at ss_hot. The
   cmim was cut to 0.7 pF (about 1.1 pF on VREF in all) and tau is 13.8 ns at ss_hot
   (startup bench).
+- On the startup bench's 1 us ramp VREF follows VDD through the decoupling split, and the
+  start-up figure was 47.8 to 48.9 ns at every corner whatever the DAC's time constant. The
+  bench now also ramps the supply in 10 ns (``alterparam`` and ``reset``, then a second
+  transient) and times VREF from the ramp's end: 26.6 ns at ss_hot and 11.2 to 18.0 ns at
+  the other corners (``signoff sim signoff/limnand.toml startup --corner C --samples 0``).
+  VREF sits near 0.57 VDD through the ramp, held by the split, and is about 40 mV short of
+  its level at tt when the ramp ends.
+- The second transient opens a new plot, and vectors made by ``let`` in the first are not
+  found there (``supply_95`` gave "no such variable"). The fast case makes its own.
+  ``echo`` also drops commas from its text, so the bench's error message has none.
 
 Sense comparator
 ----------------
@@ -115,6 +125,14 @@ Macro benches
   cycle (words 0, 5, 15, 10, so every column reads a 0 and a 1 in both halves of the ripple
   period) take 2.0 CPU-min on the schematic array and 2.4 on the extracted one
   (``signoff sim signoff/limnand.toml ripple --corner ss_hot --samples 0``), with 0 errors.
+- With KLU the operating point no longer costs much. The words bench moved onto preset
+  storage with ``uic`` took 710 CPU-s against 751 from the operating point (``signoff sim
+  signoff/limnand.toml words --corner tt --samples 0 -j 1``, with other simulations on the
+  machine), and the first 25 ns of the two decks, run by hand, took 30.5 and 28.8 s. Its 32
+  cycles take about 140 time steps each, mostly at the clock edges, at about 0.13 s a step
+  (extracted array). 16 writes and 16 reads are the least that cover every address, so the
+  bench now runs as two halves of eight addresses (5.9 and 6.2 min) and keeps the preset,
+  the complement of every word, so that each write must flip all of its cells.
 - ngspice picks SPARSE unless told otherwise. With ``klu`` in the options the short read
   took 110 s against 201 s at tt, with the same errors, margin and access (one run each,
   side by side, schematic array), so every deck now uses KLU.

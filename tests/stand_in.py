@@ -38,15 +38,15 @@ R1 INM VSS 1e12
 """
 
 
-def run_bench(tmp_path, bench, dac, cut=None):
-    """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac."""
+def run_bench(tmp_path, bench, dac, cut=None, paste=""):
+    """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac and CUT made PASTE."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     rest = rest.replace(".include trim_code.inc", ".param trim_code=15")
     stand_in = f".subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS\n{dac.strip()}\n.ends\n"
     text = "\n".join([title, ".param vdd=1.2", CELLS, stand_in, rest])
     if cut:
         assert cut in text
-        text = text.replace(cut, "")
+        text = text.replace(cut, paste)
     return ngspice(tmp_path, text, f"{bench}.sp")
 
 

@@ -78,7 +78,7 @@ The project's own rows:
 | decoder_select, cycles with a wrong wordline | 0 | 0 at every corner | schematic | all five |
 | decoder_select_tt, the same at one corner, aimed at by the decoder fault | 0 | 0 | schematic | tt |
 | latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.29 ns (up to 0.65) | schematic | ff_hot |
-| words_distinct, 16 distinct words written and read | 0 bits | 0 | extracted array | tt |
+| words_distinct, 16 distinct words written and read, eight addresses a run | 0 bits | 0 | extracted array | tt |
 | read_short_errors, 8 mismatch samples of the whole macro | 0 bits | 0 in every sample | extracted array | tt |
 | read_short_margin, 8 mismatch samples | 80 mV or more | 487.1 mV (up to 490.7) | extracted array | tt |
 | offset_repeat, second bisection against the first | 0.5 mV or less | 0 in every sample | schematic | tt |
@@ -88,11 +88,21 @@ The project's own rows:
 | dac_step, largest step with VREF at or below VDD - 120 mV | 30 mV or less | 25.3 mV | schematic | fs_hot |
 | dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | schematic | all five |
 | reference_tau | 15 ns or less | 13.8 ns | schematic | ss_hot |
+| reference_startup_fast, VREF within 2 mV after the end of a 10 ns supply ramp | 200 ns or less | 26.6 ns (11.2 to 18.0 elsewhere) | schematic | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
 | test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 58.8 ns (29.9 to 37.2 elsewhere) | schematic | ss_hot |
 | model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
 | model_bist_1v0_cold | 0 | 0 (window 0 to 24, code 12) | model, logic | ss_hot, 1.0 V, 0 C |
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
+
+Two of these rows come from runs made after that CI run. On the 1 us ramp of
+reference_startup, VREF follows VDD through the decoupling split and the figure measures
+the ramp. The startup bench therefore has a second case that ramps the supply in 10 ns and
+times VREF from the ramp's end (reference_startup_fast, from `signoff sim
+signoff/limnand.toml startup --corner tt --samples 0 -j 1` and the same at each of the
+other four corners). words_distinct now writes and reads eight addresses a run from preset
+storage, and `signoff sim signoff/limnand.toml words --corner tt --samples 0 -j 1` gives 0
+errors in both halves.
 
 The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant: a
 read-1 RBL rises by 41.4 mV at tt and by 21.6 to 62.4 mV over the corners (62.4 at ff_hot),
@@ -125,7 +135,10 @@ short read of the whole macro reads without error at all five, with margins of 4
 corrected (`make crossings CROSSING_BENCHES=offset`). The test_code bench of the trim mux was
 run at the five crossings once the mux was added (one run at a time, the same command as
 `make crossings CROSSING_BENCHES=test_code`); VREF settles within 24.5 to 52.2 ns, against
-160 ns.
+160 ns. The startup bench's 10 ns ramp is not in the record yet. Run at the five crossings
+(`signoff sim crossings/limnand_crossings.toml startup --corner
+ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow --samples 0 -j 1`), VREF
+settles 7.8 to 24.9 ns after the ramp's end, the slowest at ss_cold, against 200 ns.
 
 ### Run time
 
@@ -141,10 +154,11 @@ have waited for a core, and these are upper bounds of its CPU time):
 | limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.2 min |
 | limnand | decoder | 5 | 3.0 to 3.5 min | 16.0 min |
 | limnand | read_short | 8 mismatch samples | 1.6 to 1.9 min | 14.0 min |
-| limnand | words | 1 | 10.9 min | 10.9 min |
+| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 5.9 and 6.2 min | 12.1 min |
 | limnand | dac | 5 | 59 to 63 s | 5.1 min |
 | limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.8 min |
 | limnand | startup | 5 | 48 to 56 s | 4.4 min |
+| limnand | startup, 10 ns ramp, inside each startup run | 5 | 8.4 s | 0.7 min |
 | limnand | test_code | 5 | 43 to 47 s | 3.7 min |
 | limnand | leakage, leakage_load | 1 each | 2.4, 1.8 min | 4.2 min |
 | limnand | bist_flow | 1 | 1.4 min | 1.4 min |
@@ -153,6 +167,16 @@ have waited for a core, and these are upper bounds of its CPU time):
 | limnand | four faults | 1 to 5 each | | 3.1 min of wall time |
 | limnand_array | precharge_time | 4 | 1.4 to 1.9 min | 6.2 min |
 | limnand_array | leakage | 1 | 3.8 min | 3.8 min |
+
+The words and fast-ramp rows were timed after that CI run, one run at a time, with other
+simulations sharing the machine. The words runs come from `signoff sim
+signoff/limnand.toml words --corner tt --samples 0 -j 1` (728 CPU-s for both halves). The
+same command on the former bench, one run of 16 writes and 16 reads after an operating
+point, took 12.5 min and 751 CPU-s there, against 10.9 min in CI. Presetting the storage
+alone gave 11.8 min and 710 CPU-s. The operating point costs only seconds and the time goes
+into the 32 cycles, so the split into two halves shortens the longest run but not the CPU
+time. The fast ramp's time is the difference between the tt startup deck run by hand with
+and without it (48.7 and 40.3 s). With it, the startup runs took 47 to 71 s.
 
 CI's wall time was 31 min 6 s (188 CPU-min of user time) on the developer machine with 8
 cores, 1 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
