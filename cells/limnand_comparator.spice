@@ -4,8 +4,8 @@
 * SAE is on the upper NMOS so that the input device's drain stays low when SAE
 * rises. The input NMOS is long, so it sets the pull-down current and the race
 * follows the input even with VREF near VDD, where the input PMOS is off.
-XMI0A down_p SAE stack_p VSS sg13_lv_nmos w=4.0u l=0.13u
-XMI0B stack_p INP VSS VSS sg13_lv_nmos w=2.0u l=0.7u    $ 0.98 um2, 5.6 mV pair
+XMI0A down_p SAE stack_p VSS sg13_lv_nmos w=4.0u l=0.13u   $ wide, so its threshold shares little of the current
+XMI0B stack_p INP VSS VSS sg13_lv_nmos w=2.0u l=0.7u    $ 1.4 um2, bounded by the VREF time constant
 XMI0C down_p SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI0D down_p INP VDD VDD sg13_lv_pmos w=1.2u l=1.0u     $ weak, and its overlap offsets part of the kickback
 XMI1A down_m SAE stack_m VSS sg13_lv_nmos w=4.0u l=0.13u
@@ -15,7 +15,10 @@ XMI1D down_m INM VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 
 * DRIVE GATES
 * The SAEB NMOS is wide so that the drive threshold is set by the matched
-* pair below it.
+* pair below it. At 0.75 VDD the input pair is far above threshold, so the
+* drive pair's mismatch reaches the input almost undivided, and its area
+* (2 um2 each) is what brings sigma under 9 mV. Its gate load on the down
+* nodes costs about 2 pJ a read.
 XMI2A drive_p SAEB mid_p VSS sg13_lv_nmos w=3.0u l=0.13u
 XMI2B mid_p down_p VSS VSS sg13_lv_nmos w=4.0u l=0.5u
 XMI2C drive_p SAEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -26,6 +29,7 @@ XMI3C drive_m SAEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI3D drive_m down_m VDD VDD sg13_lv_pmos w=4.0u l=0.5u
 
 * CROSS-COUPLED CORE
+* Longer than minimum for the same reason as the drive pair.
 XMI4A core_p core_m tail_p VSS sg13_lv_nmos w=2.0u l=0.35u
 XMI4B tail_p drive_p VSS VSS sg13_lv_nmos w=2.0u l=0.35u
 XMI4C core_p core_m VDD VDD sg13_lv_pmos w=2.0u l=0.35u

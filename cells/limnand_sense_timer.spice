@@ -9,7 +9,7 @@ XBSA SAE SAEI VDD VSS sg13g2_buf_8
 * The input NMOS is narrower than the comparator's, so the replica finishes its race
 * later than every comparator by a share of the race time.
 XMRA rdown SAE rstack VSS sg13_lv_nmos w=4.0u l=0.13u
-XMRB rstack VREF VSS VSS sg13_lv_nmos w=1.4u l=0.7u
+XMRB rstack VREF VSS VSS sg13_lv_nmos w=1.4u l=0.7u    $ 0.7 of the comparator's width
 XMRC rdown SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRD rdown VREF VDD VDD sg13_lv_pmos w=1.2u l=1.0u
 

@@ -483,6 +483,113 @@ Slow-corner band at low common mode
   past 12 mV (section Sense comparator), so the window stays and the case is on
   signoff/pending.
 
+Self-timed sense window
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A fixed SAE to SAEB window cannot serve both ends of the trim range: the race at 0.75 VDD
+and tt takes about 0.3 ns, the race at code 31 and ss, 1.08 V, 0 C about 3.6 ns, and every
+window long enough for the second raised sigma at 0.75 VDD (table under Sense comparator).
+limnand_sense_timer now ends the window. It holds a copy of the comparator's input NAND
+with VREF on its input, so its output falls as the INM side of every comparator does, and a
+copy of the drive gate loaded by a core gate. SAEB falls once that replica drive node
+rises. The INM side wins every read-0, the slower read, and the replica's input NMOS is
+0.7 of the comparator's width, so its race ends later than any comparator's by a share of
+the race time, and the share grows with the race at low common mode and slow corners.
+
+Each attempt below was judged on the 40 seeds of the comparator_offset row, the same seeds
+before and after (``signoff sim signoff/limnand.toml offset --corner tt --at
+vcm_ratio=0.5,0.75``; the screening runs were copies of its sample decks with the sizes
+edited, rerun with the same seeds). Kick, energy and decision slack are from ``signoff sim
+signoff/limnand.toml pattern --corner tt,ff_hot --samples 0`` (extracted array and
+precharge row), the slow-corner sense_range from ``signoff sim signoff/limnand.toml
+sense_range --corner ss_hot,sf_cold,tt --samples 0`` and the crossing ss_cold, tau from
+the startup bench at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (sizes in um)
+     - Sigma 0.5 / 0.75 VDD (mV)
+     - Mean offset 0.5 / 0.75 VDD (mV)
+     - RBL kick tt / ff_hot (mV)
+     - Read energy tt / ff_hot (pJ)
+     - Decision slack tt / ff_hot / ss_hot (ps)
+     - sense_range with the floor case
+     - Tau ss_hot (ns)
+   * - Original sizes, fixed window (CI run of commit 5db5be2)
+     - 6.55 / 11.38
+     - not kept
+     - 41.4 / 62.4
+     - 6.47 / not kept
+     - not measured
+     - code 31 fails at ss, 1.08 V, 0 C
+     - 13.8
+   * - 4: original sizes, self-timed window
+     - 4.57 / 11.89
+     - -2.9 / -33.6
+     - 41.2 / 62.0
+     - 6.47 / 9.12
+     - 389 / 285 / 642
+     - 0 errors at ss_cold, ss_hot, sf_cold, tt, ff_hot, fs_hot
+     - 13.8
+   * - 5: as 4, input NMOS 2.0/0.7, SAE NMOS 2.8/0.13, drive NMOS 3.0/0.5, drive PMOS
+       3.0/0.4, core 2.0/0.35 (screening)
+     - 3.88 / 9.82
+     - -10.4 / -43.9
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 6: as 5, SAE NMOS 4.0/0.13, drive NMOS and PMOS 4.0/0.5
+     - 3.79 / 7.08
+     - -9.3 / -47.5
+     - 57.2 / 85.7
+     - 8.66 / 12.21
+     - 493 / 368 / not run
+     - 0 errors at ss_cold, ss_hot, sf_cold, tt
+     - 14.6
+   * - 7: as 5, input NMOS 2.0/1.0 (screening)
+     - not run / 8.11
+     - not run / -56.8
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 8: as 6, SAE NMOS 3.0/0.13, drive NMOS and PMOS 3.0/0.5 (screening)
+     - not run / 9.50
+     - not run / -44.4
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+- The self-timed window alone mends the floor. With the original sizes sense_range gives
+  0 errors at VREF(31) - 30 mV at every corner and at ss, 1.08 V, 0 C, where the fixed
+  window gave 16 errors at code 31 itself. It also lowers sigma at 0.5 VDD from 6.55 to
+  4.57 mV, because the race there now always finishes. At 0.75 VDD it does nothing
+  (11.89 mV), so the 0.75 VDD sigma was never held by the window but by the devices
+  listed under Where the offset comes from.
+- With the window free, we split the 0.75 VDD sigma of attempt 4 again, with mismatch on
+  one group at a time (12 seeds, ``mm_ok=0`` on the rest, so the draws are not those of
+  the full run): input NMOS 4.1, SAE NMOS 3.1, drive PMOS 4.0, drive NMOS 2.0, core
+  4.1 mV, and 0.3 mV or less for the input PMOS, the latch and the timer. No group
+  dominates, so attempts 5 to 8 enlarge them together.
+- Attempt 6 is taken. It reaches 7.08 mV at 0.75 VDD, 1.9 mV inside the plan's 9 mV, at
+  a cost of 2.2 pJ a read at tt (8.66 against 6.47 pJ, supply current 361 against
+  270 uA, inside the plan's 400 uA), 16 mV more RBL kick at tt and 24 mV at ff_hot, and
+  0.27 ns of access time at tt. Almost all the energy is the drive pair's gate on the two
+  down nodes, which both fall in every read. The cheaper attempts 5 and 8 stay above
+  9 mV, and attempt 7 buys its sigma with a longer input NMOS whose kick moves the mean
+  offset a further 9 mV towards a 1.
+- The kick raises a read-1 bitline and so adds to its margin. It reaches VREF as well
+  (20.6 mV at tt, 29.9 mV at ff_hot for attempt 6, against 12.7 and -19.6 mV for
+  attempt 4), which every read margin above 400 mV absorbs.
+- The input NMOS gate adds to VREF's load, and tau at ss_hot rises from 13.8 to 14.6 ns
+  against the row's 15 ns. That bounds any further growth of the input pair.
+
 Crossings
 ---------
 
