@@ -55,12 +55,13 @@ trim:
 	$(PYTHON) trim/record.py build/trim/sweep.txt trim/record.csv
 
 # Shortest bench of each block at the crossings of the specification's ranges; commit crossings/record.md.
-# The offset runs two seeds, the fewest that signoff takes. CROSSING_BENCHES narrows a rerun
+# The offset runs three seeds. Two, the fewest that signoff takes, gave the same offset at
+# ss_cold at its 0.5 mV step, which signoff refuses. CROSSING_BENCHES narrows a rerun
 # after a block changes, and the record takes the last run of each.
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  samples=0; [ $$bench = offset ] && samples=2; \
+	  samples=0; [ $$bench = offset ] && samples=3; \
 	  rm -rf build/crossings/$$bench; \
 	  $(SIGNOFF) sim crossings/limnand_crossings.toml $$bench --corner $(CROSSINGS) --samples $$samples \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
