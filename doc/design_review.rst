@@ -4,8 +4,10 @@ Design review
 Findings R1 to R7 come from the design review of the Limnand architecture, made before
 design work by reading and arithmetic. A second reading of the architecture and the
 specification added cases C1 to C3. R8 to R12 come from the review of the extended plan
-(layout, model, BIST and CI time), also by reading. Each finding is kept here with the fix taken and the
-test or run that covers it.
+(layout, model, BIST and CI time), also by reading. R13 to R23 come from the third review, of
+the built macro and of the plan beyond the specification, made by reading the files and by
+short simulations of copies of the benches at single corners. Each finding is kept here with
+the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,99 @@ The second review also raised minor points, each taken into the design as below.
      - The fault rbl_via_on_wbl, caught by LVS of limnand_array.
    * - The datasheet gives the wait after TEST falls.
      - doc/datasheet.rst, section Timing.
+
+Third review
+------------
+
+R16 to R18 and R20 are not built yet. R16 (the model as an independent prediction), R17 (a
+BIST macro model that fails by data, with the fault bist_no_inverse) and R18 (a BIST flow
+that refuses an unconstrained design) belong to the next step of the plan, and R20 (NW.b1
+measured on the placed cells) waits for the core cell that places the drawn blocks
+together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R13
+     - At ss, 1.08 V, 0 C the comparator decided nothing below about 0.53 V, while code 31
+       is at 0.507 V, and a read that failed kept the previous bit. At ss_hot and sf_cold
+       code 31 was 17 to 22 mV above the same floor, with no mismatch run there.
+     - serious
+     - limnand_sense_timer ends the SAE to SAEB window when a replica of the VREF-side race
+       has finished, so the slow race at low common mode always completes.
+     - Row sense_range with a third case at VREF(31) - 30 mV, at every corner and at the five
+       crossings (the record of ``make crossings``); row sense_range_mismatch, 10 samples at tt, ss_hot
+       and sf_cold; the record of ``make sense-sweep`` holds every code at the five
+       corners. Met.
+   * - R14
+     - Offset sigma at 0.75 VDD was 11.38 mV from 40 samples, within its own standard error
+       of the 12 mV limit, and sizings were judged on differences of 0.2 mV.
+     - serious
+     - With the window self-timed, the input NMOS, the SAE NMOS, the drive pair and the core
+       were enlarged together (Design notes, section Self-timed sense window), judged on the
+       40 seeds of the row before and after.
+     - Row comparator_offset; ``make offset-seeds`` runs 200 seeds at tt outside CI, and
+       its record gives 4.19 and 6.56 mV at 0.5 and 0.75 VDD. Met, and inside the plan's 9 mV.
+   * - R15
+     - A read-0 at ss_hot decided 60 ps before SAEB forced completion, and no figure showed
+       it.
+     - serious
+     - The self-timed window, whose replica finishes its race after every comparator.
+     - Row decision_slack, printed by the pattern bench (benches/decision_check.inc, with
+       tests/test_decision_check.py), 150 ps or more at every corner for reads of 0 and 1.
+       Met.
+   * - R16
+     - The model's margin at the fixed code came from a transistor run of the whole read
+       path with VREF pinned, so its agreement with the macro could not fail.
+     - serious
+     - Not built yet.
+     - Not built yet.
+   * - R17
+     - The BIST's macro model fails a code by flipping one bit whatever the data.
+     - serious
+     - Not built yet.
+     - Not built yet.
+   * - R18
+     - With a missing clock port OpenSTA returns a slack of about 1e39, which the flow
+       script takes as a pass, and slew, capacitance and fanout violations are not counted.
+     - serious
+     - Not built yet.
+     - Not built yet.
+   * - R19
+     - reference_startup measured the bench's 1 us supply ramp, so it could not fail for
+       any DAC time constant below about 100 ns.
+     - major
+     - The startup bench adds a 10 ns ramp, timed from the ramp's end.
+     - Row reference_startup_fast, 200 ns or less at every corner, with tests of the
+       measurement in tests/test_startup_measure.py. Met.
+   * - R20
+     - NW.b1 between the array's VDDA well and the precharge row's VDD well lives in a
+       comment, because the kit's deck cannot see it.
+     - major
+     - Not built yet.
+     - Not built yet; nwell_spacing on signoff/pending.
+   * - R21
+     - SLEEP taken straight from its pin would move VREF in mid-cycle, and a power manager
+       could cut a BIST pass.
+     - serious
+     - SLEEP is latched with REN and WEN, TEST overrides it, and the datasheet asks for
+       8 cycles after SLEEP falls.
+     - Rows wakeup_settle (every corner) and wakeup_read_errors (ss_hot and sf_cold). The
+       timing bench with SLEEP is not built yet.
+   * - R22
+     - The extended benches as first planned would add about 130 CPU-min to CI.
+     - serious
+     - sense_range at three levels in CI with the every-code sweep as a make target,
+       wake-up on the DAC deck, mismatch capped at 10 samples a corner.
+     - The README's run table and the CI time; cpu_budget on signoff/pending.
+   * - R23
+     - A standby budget of 2 uA at ff_hot was below an estimate of the periphery's leakage.
+     - minor
+     - Budget 3 uA on both rails, measured with its split by block.
+     - Row standby_current (standby bench).
