@@ -42,11 +42,12 @@ RUN ?= build/signoff/limnand
 datasheet-plots:
 	$(PYTHON) doc/plots.py $(RUN) --record trim/record.csv --out doc
 
-# Generated netlist
+# Generated netlists
 netlists:
 	$(PYTHON) cells/gen_array.py
 	$(PYTHON) benches/gen_leakage_meas.py
 	$(PYTHON) benches/gen_presets.py
+	$(PYTHON) benches/gen_standby_macro.py
 
 # Reference code sweep at tt; commit trim/record.csv and set benches/trim_code.inc to its code_mid
 trim:

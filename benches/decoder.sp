@@ -27,11 +27,12 @@ XBA1 addr1 a1_s vdd 0 sg13g2_buf_2
 XBA2 addr2 a2_s vdd 0 sg13g2_buf_2
 XBA3 addr3 a3_s vdd 0 sg13g2_buf_2
 XLO din vdd 0 sg13g2_tielo
+XLOMODE mode_low vdd 0 sg13g2_tielo
 
 * DEVICE UNDER TEST
-XCTL clk ren wen addr0 addr1 addr2 addr3 din din din din din din din din din din din din din din din din
-+ a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 re we wde pre_n saei vdd 0
-+ limnand_control
+XCTL clk ren wen mode_low mode_low addr0 addr1 addr2 addr3 din din din din din din din din din din din
++ din din din din din a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 re we wde pre_n
++ saei en vdd 0 limnand_control
 XDEC a0 a1 a2 a3 re we rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14
 + rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0
 + limnand_decoder

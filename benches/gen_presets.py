@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the .ic presets of the array: benches/ripple_preset.inc and benches/precharge_preset.inc."""
+"""Write the .ic presets of the array: benches/ripple_preset.inc, precharge_preset.inc and zero_preset.inc."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -23,15 +23,23 @@ def storage(prefix: str, bit) -> list[str]:
     return lines
 
 
+def bitlines() -> list[str]:
+    return ["", "* PRECHARGED BITLINES",
+            ".ic " + " ".join(f"v(xm.rbl{column})={{vdd}}" for column in range(16)),
+            ".ic " + " ".join(f"v(xm.wbl{column})={{vdd}} v(xm.wblb{column})={{vdd}}" for column in range(16))]
+
+
 def ripple() -> str:
     def bit(row, column):
         checkerboard = column % 2 == 1
         return not checkerboard if row in INVERSE_WORDS else checkerboard
 
-    lines = [HEADER, "", "* STORED WORDS"] + storage("xm.xarr.", bit)
-    lines += ["", "* PRECHARGED BITLINES"]
-    lines.append(".ic " + " ".join(f"v(xm.rbl{column})={{vdd}}" for column in range(16)))
-    lines.append(".ic " + " ".join(f"v(xm.wbl{column})={{vdd}} v(xm.wblb{column})={{vdd}}" for column in range(16)))
+    lines = [HEADER, "", "* STORED WORDS"] + storage("xm.xarr.", bit) + bitlines()
+    return "\n".join(lines) + "\n"
+
+
+def zeros() -> str:
+    lines = [HEADER, "", "* EVERY CELL AT 0"] + storage("xm.xarr.", lambda row, column: False) + bitlines()
     return "\n".join(lines) + "\n"
 
 
@@ -43,3 +51,4 @@ def precharge() -> str:
 if __name__ == "__main__":
     (HERE / "ripple_preset.inc").write_text(ripple())
     (HERE / "precharge_preset.inc").write_text(precharge())
+    (HERE / "zero_preset.inc").write_text(zeros())

@@ -45,12 +45,16 @@ XBTEST test test_s vdd 0 sg13g2_buf_1
 XBCODE bist_code bist_code_s vdd 0 sg13g2_buf_1
 VBCODE bist_code_s 0 0
 
+* SLEEP
+* The deck drives sleep_s, as it does the other inputs.
+XBSLEEP sleep sleep_s vdd 0 sg13g2_buf_2
+
 * MACRO
 .include ../cells/limnand_macro.spice
-XM clk ren wen addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
-+ din12 din13 din14 din15 trim0 trim1 trim2 trim3 trim4 test bist_code bist_code bist_code bist_code
-+ bist_code dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
-+ dout14 dout15 vddm vdda 0 limnand_macro
+XM clk ren wen sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
++ din11 din12 din13 din14 din15 trim0 trim1 trim2 trim3 trim4 test bist_code bist_code bist_code
++ bist_code bist_code dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
++ dout13 dout14 dout15 vddm vdda 0 limnand_macro
 
 * DOUT LOADS
 XL0 load0 dout0 vdd 0 sg13g2_inv_1

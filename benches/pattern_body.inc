@@ -4,6 +4,7 @@
 * move 1 ns after each rising edge, while CLK is still high.
 VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 VWEN wen_s 0 pulse({vdd} 0 66n {tr} {tr} {80n-tr} 160n)
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pulse(0 {vdd} 66n {tr} {tr} {80n-tr} 160n)
 VA0 a0_s 0 pulse(0 {vdd} 6n {tr} {tr} {20n-tr} 40n)
 VA1 a1_s 0 pulse(0 {vdd} 26n {tr} {tr} {40n-tr} 80n)
@@ -19,6 +20,11 @@ VD3 d3_s 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 26n 0 26.1n {vdd} 46n {vdd} 46.1n 0 166n 
 + {vdd} 186.1n 0 206n 0 206.1n {vdd})
 
 .include macro_rig.inc
+
+* PRESET
+* Every cell starts at 0, so the operating point does not leave the cells at their
+* metastable midpoint to resolve together in the first cycle.
+.include zero_preset.inc
 
 * MEASUREMENT
 .control

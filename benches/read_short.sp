@@ -12,6 +12,7 @@ VDDB vdd 0 {vdd}
 * inverse and cycle 3 reads it. Inputs move 1 ns after each rising edge.
 VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 VWEN wen_s 0 pulse({vdd} 0 6n {tr} {tr} {20n-tr} 40n)
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pulse(0 {vdd} 6n {tr} {tr} {20n-tr} 40n)
 VA0 a0_s 0 {vdd}
 VA1 a1_s 0 0
@@ -23,6 +24,11 @@ VD2 d2_s 0 pwl(0 0 26n 0 26.1n {vdd})
 VD3 d3_s 0 pwl(0 {vdd} 26n {vdd} 26.1n 0)
 
 .include macro_rig.inc
+
+* PRESET
+* Every cell starts at 0, so the operating point does not leave the cells at their
+* metastable midpoint to resolve together in the first cycle.
+.include zero_preset.inc
 
 * MEASUREMENT
 .control

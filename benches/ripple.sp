@@ -17,6 +17,7 @@ VDDB vdd 0 {vdd}
 * period, and the eight ripple delays step the reads through the whole period.
 VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 VWEN wen_s 0 0
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pwl(0 0 6n 0 6.1n {vdd})
 * Words 0, 5, 10 and 15 have A0 = A2 and A1 = A3.
 VA0 a0_s 0 pwl(0 0 26n 0 26.1n {vdd} 66n {vdd} 66.1n 0)

@@ -14,7 +14,7 @@ XCODE1 d1 code1_in vdd 0 sg13g2_buf_1
 XCODE2 d2 code2_in vdd 0 sg13g2_buf_1
 XCODE3 d3 code3_in vdd 0 sg13g2_buf_1
 XCODE4 d4 code4_in vdd 0 sg13g2_buf_1
-XDAC d0 d1 d2 d3 d4 vref vdd 0 limnand_dac
+XDAC d0 d1 d2 d3 d4 vdd vref vdd 0 limnand_dac
 CVREF vref 0 5.2f   $ 56 um of Metal2 along the comparator row
 
 * FLOOR PULL

@@ -33,7 +33,7 @@ XCODEBUF3 code3 code3_src vdd 0 sg13g2_buf_2
 XCODEBUF4 code4 code4_src vdd 0 sg13g2_buf_2
 
 * DAC
-XDAC code0 code1 code2 code3 code4 vref vdd 0 limnand_dac
+XDAC code0 code1 code2 code3 code4 vdd vref vdd 0 limnand_dac
 
 * VREF LOAD
 VSAE sae_src 0 0

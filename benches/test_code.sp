@@ -37,9 +37,9 @@ XBCODE3 code3 code_s vdd 0 sg13g2_buf_1
 XBCODE4 code4 code_s vdd 0 sg13g2_buf_1
 
 * MUX AND DAC
-XMUX trim0 trim1 trim2 trim3 trim4 code0 code1 code2 code3 code4 test d0 d1 d2 d3 d4 vdd 0
+XMUX trim0 trim1 trim2 trim3 trim4 code0 code1 code2 code3 code4 test vdd d0 d1 d2 d3 d4 vdd 0
 + limnand_trim_mux
-XDAC d0 d1 d2 d3 d4 vref vdd 0 limnand_dac
+XDAC d0 d1 d2 d3 d4 vdd vref vdd 0 limnand_dac
 
 * VREF LOAD
 * Sixteen comparators in reset on bitlines held by the precharge row, and 60 um

@@ -12,6 +12,7 @@ VDDB vdd 0 {vdd}
 * words back in the same order. Inputs move 1 ns after each rising edge.
 VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 VWEN wen_s 0 pwl(0 {vdd} 306n {vdd} 306.1n 0)
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pwl(0 0 306n 0 306.1n {vdd})
 VA0 a0_s 0 pulse(0 {vdd} 6n {tr} {tr} {20n-tr} 40n)
 VA1 a1_s 0 pulse(0 {vdd} 26n {tr} {tr} {40n-tr} 80n)
@@ -23,6 +24,11 @@ VD2 d2_s 0 pulse({vdd} 0 66n {tr} {tr} {80n-tr} 160n)
 VD3 d3_s 0 pulse({vdd} 0 146n {tr} {tr} {160n-tr} 320n)
 
 .include macro_rig.inc
+
+* PRESET
+* Every cell starts at 0, so the operating point does not leave the cells at their
+* metastable midpoint to resolve together in the first cycle.
+.include zero_preset.inc
 
 * MEASUREMENT
 .control

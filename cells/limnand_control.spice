@@ -1,6 +1,6 @@
-.subckt limnand_control CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
-+ D12 D13 D14 D15 RE WE WDE PRE_N SAEI VDD VSS
+.subckt limnand_control CLK REN WEN SLEEP TEST ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5
++ DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
++ D10 D11 D12 D13 D14 D15 RE WE WDE PRE_N SAEI EN VDD VSS
 
 * CLOCK
 XCK CLKB CLK VDD VSS sg13g2_buf_4
@@ -20,8 +20,9 @@ XHOLD HOLD CLKB REPD VDD VSS sg13g2_or2_2
 * INPUT LATCHES, TRANSPARENT WHILE HOLD IS LOW
 XGI GATEN HOLD VDD VSS sg13g2_inv_1
 XGB GATE GATEN VDD VSS sg13g2_buf_4
-XLR RENL REN GATE VDD VSS sg13g2_dlhq_1
-XLW WENL WEN GATE VDD VSS sg13g2_dlhq_1
+XLS SLEEPL SLEEP GATE VDD VSS sg13g2_dlhq_1
+XLR RENL REN GATE EN VDD VSS sg13g2_dlhrq_1
+XLW WENL WEN GATE EN VDD VSS sg13g2_dlhrq_1
 XLA0 A0 ADDR0 GATE VDD VSS sg13g2_dlhq_1
 XLA1 A1 ADDR1 GATE VDD VSS sg13g2_dlhq_1
 XLA2 A2 ADDR2 GATE VDD VSS sg13g2_dlhq_1
@@ -42,6 +43,12 @@ XLD12 D12 DIN12 GATE VDD VSS sg13g2_dlhq_1
 XLD13 D13 DIN13 GATE VDD VSS sg13g2_dlhq_1
 XLD14 D14 DIN14 GATE VDD VSS sg13g2_dlhq_1
 XLD15 D15 DIN15 GATE VDD VSS sg13g2_dlhq_1
+
+* SLEEP
+* EN = TEST or not SLEEPL. The latch is transparent while HOLD is low, so with the clock
+* stopped low SLEEP reaches EN directly, and SLEEPL holds still while an access is in flight.
+* EN low clears the REN and WEN latches, so no wordline rises while asleep.
+XSN EN TEST SLEEPL VDD VSS sg13g2_nand2b_1
 
 * ENABLES
 * REN with WEN is a write, so the read enable needs WEN low.

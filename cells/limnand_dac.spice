@@ -8,23 +8,25 @@ XMNA Y A stack VSS sg13_lv_nmos w=0.15u l=2.8u   $ diode side of the stack
 XMNB stack B VSS VSS sg13_lv_nmos w=0.15u l=2.8u  $ code bit, on for a pulling-down leg
 .ends
 
-.subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
+.subckt limnand_dac D0 D1 D2 D3 D4 EN VREF VDD VSS
 
 * ALWAYS-ON PULL-DOWN
 * Eleven units instead of one. With a single unit the first leg to switch
 * doubles the pull-down, so the step from code 0 to 1 is as large as the top
 * gap itself. Eleven units hold code 0 near 0.82 VDD and the top steps under 25 mV.
-XON0 VREF VREF VDD VDD VSS limnand_dac_nand
-XON1 VREF VREF VDD VDD VSS limnand_dac_nand
-XON2 VREF VREF VDD VDD VSS limnand_dac_nand
-XON3 VREF VREF VDD VDD VSS limnand_dac_nand
-XON4 VREF VREF VDD VDD VSS limnand_dac_nand
-XON5 VREF VREF VDD VDD VSS limnand_dac_nand
-XON6 VREF VREF VDD VDD VSS limnand_dac_nand
-XON7 VREF VREF VDD VDD VSS limnand_dac_nand
-XON8 VREF VREF VDD VDD VSS limnand_dac_nand
-XON9 VREF VREF VDD VDD VSS limnand_dac_nand
-XON10 VREF VREF VDD VDD VSS limnand_dac_nand
+* EN low opens their stacks and, with the code bits gated low in the mux, every
+* unit's PMOS B holds VREF at VDD with no static current.
+XON0 VREF VREF EN VDD VSS limnand_dac_nand
+XON1 VREF VREF EN VDD VSS limnand_dac_nand
+XON2 VREF VREF EN VDD VSS limnand_dac_nand
+XON3 VREF VREF EN VDD VSS limnand_dac_nand
+XON4 VREF VREF EN VDD VSS limnand_dac_nand
+XON5 VREF VREF EN VDD VSS limnand_dac_nand
+XON6 VREF VREF EN VDD VSS limnand_dac_nand
+XON7 VREF VREF EN VDD VSS limnand_dac_nand
+XON8 VREF VREF EN VDD VSS limnand_dac_nand
+XON9 VREF VREF EN VDD VSS limnand_dac_nand
+XON10 VREF VREF EN VDD VSS limnand_dac_nand
 
 * LEG 0
 XLEG0_0 VREF VREF D0 VDD VSS limnand_dac_nand

@@ -1,12 +1,12 @@
-.subckt limnand_macro CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST BIST_CODE0
+.subckt limnand_macro CLK REN WEN SLEEP ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6
++ DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST BIST_CODE0
 + BIST_CODE1 BIST_CODE2 BIST_CODE3 BIST_CODE4 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
 + DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VDDA VSS
 
 * CONTROL AND DECODE
-XCTL CLK REN WEN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10
-+ DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE
-+ WE WDE PRE_N SAEI VDD VSS limnand_control
+XCTL CLK REN WEN SLEEP TEST ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9
++ DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
++ D15 RE WE WDE PRE_N SAEI EN VDD VSS limnand_control
 XTIM SAEI VREF SAE SAEB VDD VSS limnand_sense_timer
 XDEC A0 A1 A2 A3 RE WE RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -40,9 +40,9 @@ XWD14 D14 WDE WBL14 WBLB14 VDD VSS limnand_write_driver
 XWD15 D15 WDE WBL15 WBLB15 VDD VSS limnand_write_driver
 
 * REFERENCE
-XMUX TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3 BIST_CODE4 TEST
+XMUX TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3 BIST_CODE4 TEST EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS limnand_trim_mux
-XDAC CODE0 CODE1 CODE2 CODE3 CODE4 VREF VDD VSS limnand_dac
+XDAC CODE0 CODE1 CODE2 CODE3 CODE4 EN VREF VDD VSS limnand_dac
 
 * SENSE COMPARATORS
 XSA0 RBL0 VREF SAE SAEB SAQ0 SAQB0 VDD VSS limnand_comparator
@@ -105,4 +105,5 @@ CWSAE SAE VSS 6f
 CWSAEB SAEB VSS 6f
 CWPRE_N PRE_N VSS 6f
 CWWDE WDE VSS 6f
+CWEN EN VSS 6f                                  $ control to the mux and the DAC
 .ends

@@ -6,7 +6,7 @@ cells with a decoupled read port. Each read bitline is sensed by a clocked compa
 only of NAND2 gates, against one reference from a 5-bit NAND contention DAC that tracks
 VDD. The reference code is set once at trim (1.2 V, 27 C) and held on the TRIM pins. A
 test-mode mux lets the BIST sequencer (rtl/limnand_bist.sv) step the code to find the
-passing window.
+passing window. With SLEEP high the reference is off and the macro draws only leakage.
 
 .. list-table::
    :widths: 30 70
@@ -46,6 +46,10 @@ Pins
    * - REN, WEN
      - in
      - Read and write enables, latched at the rising edge
+   * - SLEEP
+     - in
+     - Sleep, latched at the rising edge. High with TEST low: accesses are ignored, DOUT
+       and the array hold and the DAC is off
    * - DIN[15:0]
      - in
      - Write data, latched at the rising edge
@@ -54,7 +58,7 @@ Pins
      - Reference code in normal operation, static
    * - TEST
      - in
-     - High selects BIST_CODE for the DAC
+     - High selects BIST_CODE for the DAC and overrides SLEEP
    * - BIST_CODE[4:0]
      - in
      - Reference code in test mode
@@ -68,28 +72,38 @@ Pins
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 12 64
+   :widths: 10 10 10 10 60
 
    * - REN
      - WEN
+     - SLEEP
      - TEST
      - Operation
    * - 0
      - 0
      - x
+     - x
      - No operation, DOUT holds
    * - 1
+     - 0
      - 0
      - x
      - Read of ADDR, DOUT valid by the next rising edge
    * - x
      - 1
+     - 0
      - x
      - Write of DIN to ADDR, DOUT holds
    * - x
      - x
      - 1
-     - As above, with the DAC at BIST_CODE instead of TRIM
+     - 0
+     - Asleep: no operation, DOUT and the array hold, the DAC draws no current
+   * - x
+     - x
+     - x
+     - 1
+     - As with SLEEP low, with the DAC at BIST_CODE instead of TRIM
 
 Timing
 ------
@@ -134,6 +148,16 @@ whole code range or a TEST change through the trim mux with 16 comparators and t
 precharge row on VREF (row test_code_settle, run A). VREF returns to the TRIM code with a
 time constant of at most 13.8 ns at ss_hot when TEST falls (row reference_tau, run A).
 
+After SLEEP falls, the first read must also wait 8 cycles (160 ns). Writes may come at
+once, because they do not use VREF. A read issued earlier may return wrong data but
+disturbs no cell. SLEEP is taken by the same latch as REN and WEN, which is transparent
+while the clock is low, so with the clock stopped low a change of SLEEP acts at once. From
+EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 50.6 ns at
+ss_hot (row wakeup_settle, run E). Reads of the checkerboard and its inverse 8 cycles
+after SLEEP falls give 0 errors at ss_hot and sf_cold, with margins of 435.9 and 408.4 mV,
+and a read and a write issued while asleep leave DOUT and the array unchanged (rows
+wakeup_read_errors and wakeup_asleep_ignored, run F).
+
 Figures at every corner
 -----------------------
 
@@ -142,7 +166,8 @@ Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 
 1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
 precharge row from their extracted netlists (capacitance only) inside the schematic
 periphery. Every figure in this section comes from run A, except the array leakage at tt,
-ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the end.
+ss_hot, sf_cold and fs_hot, which comes from run B, and the wake-up, which comes from run
+E. The runs are listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +264,13 @@ ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the e
      - 36.2
      - 37.2
      - 160 or less, schematic
+   * - Wake-up, EN rising to VREF within 2 mV (ns)
+     - 26.9
+     - 50.6
+     - 21.2
+     - 31.7
+     - 25.7
+     - 160 or less, schematic (run E)
    * - sense_range errors
      - 0
      - 0
@@ -344,10 +376,58 @@ bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle a
      - 29.2
      - 46.6
 
-Standby current is the array's leakage (read wordlines low, bitlines precharged, worst
-data pattern, run B) plus the DAC's static current (dac bench, run A). The DAC draws it
-whenever VDD is up, because its contention node has no power-down yet, so at tt the
-standby current is about 39 uA, of which the array is 8 nA.
+Standby currents are taken with the clock stopped low, every cell at 0 (the array's
+worst pattern at ff_hot) and the inputs low, after the currents have settled (standby
+bench, run D). With SLEEP high the DAC is off. With SLEEP low it draws its static current
+at code 15, which is nearly all of the VDD rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Standby, clock stopped (run D)
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - VDD, SLEEP high (nA)
+     - 82.5
+     - 55.1
+     - 3032
+     - 30.5
+     - 817.6
+   * - VDDA, SLEEP high (nA)
+     - 5.9
+     - 3.1
+     - 233.1
+     - 1.7
+     - 76.2
+   * - VDD, SLEEP low (uA)
+     - 39.13
+     - 19.15
+     - 60.14
+     - 29.48
+     - 46.97
+   * - VDDA, SLEEP low (nA)
+     - 5.9
+     - 3.1
+     - 233.1
+     - 1.7
+     - 76.2
+
+The specification allows 3 uA on each rail at ff_hot. VDDA meets it, and VDD misses it
+by 32 nA, which is on signoff/pending. At ff_hot the VDD rail asleep is shared by the
+comparators (849 nA), control (713 nA), decoder (387 nA), DOUT buffers with their dummies
+(291 nA), DAC (246 nA), the array's bitlines (218 nA), sense timer (129 nA), precharge row
+(103 nA), trim mux (66 nA) and write drivers (31 nA). VDDA carries only the array cells.
+
+The kit's RM_IHPSG13_1P_256x8 gives a Leakage Power of 24.75 nW at 1.20 V and 25 C,
+163.3 nW at 1.08 V and 125 C and 58.70 nW at 1.32 V and -55 C (datasheet of
+RM_IHPSG13_1P_256x8_c3_bm_bist in the kit, section Power Characteristics), which is 20.6,
+151 and 44.5 nA. Its corners do not share temperatures with Limnand's, and its figure
+covers both of its supplies. Limnand asleep at tt draws 88.4 nA on both rails, about four
+times the kit macro for an eighth of its bits.
 
 Read-error model
 ----------------
@@ -516,7 +596,7 @@ cycle.
      - 20.31
      - 13.29
    * - Standby, typical
-     - 39 uA (47 uW), of which the array 8 nA
+     - 106 nW asleep (88.4 nA), 47 uW with SLEEP low
      - 49.5 nW
      - 24.75 nW
    * - Area (um2)
@@ -524,8 +604,9 @@ cycle.
      - 28127.10
      - 17546.88
 
-Limnand's standby current is set by the contention DAC, not the array. A power-down of the
-DAC would bring it near the array's 8 nA at tt.
+With SLEEP low Limnand's standby current is set by the contention DAC. Asleep it is set by
+the leakage of the comparators and the standard-cell periphery, and the array's share is
+7.8 nA at tt.
 
 Runs
 ----
@@ -546,3 +627,12 @@ Runs
    * - C
      - ``make trim JOBS=3`` (record trim/record.csv)
      - tt
+   * - D
+     - ``signoff sim signoff/limnand.toml standby --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2``
+     - the five corners
+   * - E
+     - ``signoff sim signoff/limnand.toml wakeup --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2``
+     - the five corners
+   * - F
+     - ``signoff sim signoff/limnand.toml wakeup_read --corner ss_hot,sf_cold --samples 0 -j 2``
+     - ss_hot, sf_cold

@@ -518,3 +518,52 @@ Trim mux, BIST and model
   at commit 4ebd2b4). The row now reads the model's DAC part alone (bench model_dac, 24 s),
   and the faults took 184 s and CI 31 min 6 s (``.ci/run`` at commit 329d3d3). CI is still
   1 min past its aim, which is on signoff/pending.
+
+Sleep
+-----
+
+Figures in this section come from ``signoff sim signoff/limnand.toml BENCH --corner C
+--samples 0 -j 2`` runs of the macro with SLEEP.
+
+- The first sleep logic gated the code bits with an sg13g2_and2_1 after each
+  sg13g2_mux2_1, gated the latched REN and WEN with two more and2_1 and buffered EN with
+  an sg13g2_buf_2. With the ripple bench's words stored, the VDD rail asleep was 3.034 uA
+  at ff_hot. REN and WEN now sit in sg13g2_dlhrq_1 latches cleared by EN, each code bit
+  is an sg13g2_a22oi_1 and an sg13g2_nor2_1 (12 transistors instead of 18), and EN comes
+  straight from its sg13g2_nand2b_1. Control fell from 736 to 713 nA and the mux from 80
+  to 66 nA, and the rail to 2.996 uA (standby, ff_hot, before and after).
+- The leakage bench finds every cell at 0 the worst pattern at ff_hot, with 36 nA more on
+  the bitlines than the checkerboard. The standby bench now stores that pattern, and the
+  VDD rail is 3.032 uA, 32 nA over its 3 uA. Most of it is the leakage of blocks that
+  sleep does not touch, led by the comparators (849 nA) and control's input latches, so
+  the row is on signoff/pending.
+- The standby deck first preset the comparators' SR latches with .ic on xm.xsa0.q, which
+  ngspice refuses because Q is a port of the comparator. The presets now name the macro's
+  nets SAQ and SAQB. Without them the operating point leaves each latch at its midpoint
+  and the DOUT buffers draw crossover current.
+- The whole-macro wake-up run starts from .ic without an operating point, and the start
+  pulls VREF from its VDD preset to about 0.6 VDD through the comparator inputs before the
+  DAC's pull-ups restore it. With SLEEP falling at 40 ns VREF was still 5.8 mV below VDD
+  at ss_hot. SLEEP now falls at 60 ns, where the gap is 0.6 mV, and the sleep check gives
+  no figures if it is over 10 mV.
+- The first wake-up read deck started awake, read once to set DOUT and slept for 250 ns
+  with the clock stopped, which took 2.8 min at ss_hot. It now starts asleep with DOUT's
+  latches preset, and a run takes 2.0 min.
+- A copy of control whose REN and WEN latches ignore EN gives 16 read errors and 19 events
+  asleep (16 DOUT bits, one read and one write wordline, SAE) in the wakeup_read bench at
+  sf_cold, so the bench sees a control that does not sleep.
+- The macro rig first tied SLEEP low through a 10 kOhm resistor, so that a deck could
+  take it over with a source of its own. The pattern bench at tt, 1.0 V and 0 C then
+  stopped with 'Timestep too small' at 4.8 ns, which it had not done before SLEEP. Its
+  operating point leaves all 256 bitcells at their metastable midpoint (0.474 V), and
+  they were resolving together when the step collapsed. A copy with a 0 V source in place
+  of the resistor ran through, but with that source in every deck the same bench stopped
+  at ss_hot, 1.0 V and 0 C instead, so the failure followed numerical detail, not the
+  circuit. The pattern, words and short read benches now preset every cell to 0
+  (benches/zero_preset.inc, as the model's transistor reference does), and every deck
+  drives sleep_s from a source. The pattern bench then gives 0 errors at tt and ss_hot and
+  at their 1.0 V, 0 C points (margins 488.3 and 420.0 mV at tt, 434.8 and 398.5 mV at
+  ss_hot), and words and the short read give 0 errors at tt.
+- model_dac stopped at its timing deck with "unknown subckt limnand_sense_timer", because
+  its cell list in signoff/limnand.toml lacked the sense timer that the deck instantiates.
+  With the timer listed it gives 6.70 mV at tt again.

@@ -201,7 +201,7 @@ def comparators(supply="vdd"):
 def dac(code, supply="vdd"):
     lines = [f"VCODE{bit} code{bit}_s 0 {{{value}*vdd}}" for bit, value in enumerate(bits(code))]
     lines += [f"XCODEBUF{bit} code{bit} code{bit}_s {supply} 0 sg13g2_buf_2" for bit in range(5)]
-    lines += [f"XDAC code0 code1 code2 code3 code4 vref {supply} 0 limnand_dac", "CWVREF vref 0 6f"]
+    lines += [f"XDAC code0 code1 code2 code3 code4 {supply} vref {supply} 0 limnand_dac", "CWVREF vref 0 6f"]
     return "\n".join(lines)
 
 
@@ -287,6 +287,7 @@ VCK ck_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 VREN ren_s 0 {{vdd}}
 VWEN wen_s 0 0
 VDIN din_s 0 0
+VMODE mode_s 0 0
 {chr(10).join(address)}
 XBCK clk ck_s vdd 0 sg13g2_buf_2
 XBREN ren ren_s vdd 0 sg13g2_buf_2
@@ -296,10 +297,11 @@ XBA1 addr1 a1_s vdd 0 sg13g2_buf_2
 XBA2 addr2 a2_s vdd 0 sg13g2_buf_2
 XBA3 addr3 a3_s vdd 0 sg13g2_buf_2
 XBDIN din din_s vdd 0 sg13g2_buf_4
+XBMODE mode_low mode_s vdd 0 sg13g2_buf_2
 
 * CONTROL AND DECODER
-XCTL clk ren wen addr0 addr1 addr2 addr3 {' '.join(['din'] * 16)}
-+ a0 a1 a2 a3 {joined('d')} re we wde pre_n saei vdd 0 limnand_control
+XCTL clk ren wen mode_low mode_low addr0 addr1 addr2 addr3 {' '.join(['din'] * 16)}
++ a0 a1 a2 a3 {joined('d')} re we wde pre_n saei en vdd 0 limnand_control
 XTIM saei vref sae saeb vdd 0 limnand_sense_timer
 XDEC a0 a1 a2 a3 re we {joined('rwl')} {joined('wwl')} vdd 0 limnand_decoder
 CWPRE_N pre_n 0 6f
@@ -779,6 +781,7 @@ VDDB vdd 0 {{vdd}}
 * writes the inverse and cycles 4 and 5 read it. Inputs move 1 ns after each rising edge.
 VCK ck_s 0 pulse(0 {{vdd}} 5n {{tr}} {{tr}} {{10n-tr}} 20n)
 VWEN wen_s 0 pwl(0 {{vdd}} 6n {{vdd}} 6.1n 0 46n 0 46.1n {{vdd}} 66n {{vdd}} 66.1n 0)
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pwl(0 0 6n 0 6.1n {{vdd}} 46n {{vdd}} 46.1n 0 66n 0 66.1n {{vdd}})
 {chr(10).join(address)}
 {chr(10).join(data)}

@@ -42,7 +42,7 @@ def run_bench(tmp_path, bench, dac, cut=None):
     """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     rest = rest.replace(".include trim_code.inc", ".param trim_code=15")
-    stand_in = f".subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS\n{dac.strip()}\n.ends\n"
+    stand_in = f".subckt limnand_dac D0 D1 D2 D3 D4 EN VREF VDD VSS\n{dac.strip()}\n.ends\n"
     text = "\n".join([title, ".param vdd=1.2", CELLS, stand_in, rest])
     if cut:
         assert cut in text

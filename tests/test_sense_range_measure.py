@@ -14,7 +14,7 @@ CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
 .subckt sg13g2_buf_1 X A VDD VSS
 R1 X A 1
 .ends
-.subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
+.subckt limnand_dac D0 D1 D2 D3 D4 EN VREF VDD VSS
 BREF ideal VSS V = V(VDD) * (0.85 - 0.011 * (V(D0) + 2 * V(D1) + 4 * V(D2) + 8 * V(D3) + 16 * V(D4)) / V(VDD))
 RREF ideal VREF 10k
 .ends

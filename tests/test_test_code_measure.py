@@ -16,14 +16,14 @@ R1 X A 1
 R0 RBL0 VDD 10k
 .ends
 .subckt limnand_trim_mux TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3
-+ BIST_CODE4 TEST D0 D1 D2 D3 D4 VDD VSS
++ BIST_CODE4 TEST EN D0 D1 D2 D3 D4 VDD VSS
 B0 D0 VSS V = V(TEST) > 0.6 ? V(BIST_CODE0) : V(TRIM0)
 B1 D1 VSS V = V(TEST) > 0.6 ? V(BIST_CODE1) : V(TRIM1)
 B2 D2 VSS V = V(TEST) > 0.6 ? V(BIST_CODE2) : V(TRIM2)
 B3 D3 VSS V = V(TEST) > 0.6 ? V(BIST_CODE3) : V(TRIM3)
 B4 D4 VSS V = V(TEST) > 0.6 ? V(BIST_CODE4) : V(TRIM4)
 .ends
-.subckt limnand_dac D0 D1 D2 D3 D4 VREF VDD VSS
+.subckt limnand_dac D0 D1 D2 D3 D4 EN VREF VDD VSS
 BTARGET target VSS V = V(VDD) * (0.85 - 0.35 / 31 * ((V(D0) > 0.6) + 2 * (V(D1) > 0.6)
 + + 4 * (V(D2) > 0.6) + 8 * (V(D3) > 0.6) + 16 * (V(D4) > 0.6)))
 RSOURCE target VREF {resistance}

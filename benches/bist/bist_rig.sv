@@ -45,7 +45,7 @@ module bist_rig;
   );
 
   limnand_macro_model macro (
-    .CLK(clk), .ADDR(addr), .DIN(din), .REN(ren), .WEN(wen),
+    .CLK(clk), .ADDR(addr), .DIN(din), .REN(ren), .WEN(wen), .SLEEP(1'b0),
     .TRIM(trim), .TEST(test), .BIST_CODE(bist_code),
     .PASS_MASK(pass_mask), .DOUT(dout)
   );

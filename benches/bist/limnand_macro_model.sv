@@ -10,6 +10,7 @@ module limnand_macro_model #(
   input  logic [15:0] DIN,
   input  logic        REN,
   input  logic        WEN,
+  input  logic        SLEEP,
   input  logic [4:0]  TRIM,
   input  logic        TEST,
   input  logic [4:0]  BIST_CODE,
@@ -20,6 +21,7 @@ module limnand_macro_model #(
   logic [15:0] memory [0:15];
   logic [15:0] word;
   logic [4:0]  dac_code;
+  logic        enabled;                      // DAC on and accesses taken
   logic        hold_broken;
   logic        reading;                      // the last edge latched a read
   realtime     last_rise;
@@ -31,6 +33,7 @@ module limnand_macro_model #(
   int unsettled_accesses;
 
   assign dac_code = TEST ? BIST_CODE : TRIM;
+  assign enabled = TEST || !SLEEP;
 
   initial begin
     DOUT = 16'd0;
@@ -44,14 +47,15 @@ module limnand_macro_model #(
   end
 
   // REFERENCE SETTLING
-  always @(dac_code)
+  // Waking restarts the reference from VDD, so it counts as a code change.
+  always @(dac_code or enabled)
     code_change = $realtime;
 
   // HOLD WINDOW
   // An edge and an input change in the same time step can run in either order, so the
   // change checks the last edge and the edge checks the last change. A late change also
   // spoils the read in flight.
-  always @(ADDR or DIN or REN or WEN or TEST or BIST_CODE or TRIM) begin
+  always @(ADDR or DIN or REN or WEN or SLEEP or TEST or BIST_CODE or TRIM) begin
     last_change = $realtime;
     if ($realtime - last_rise < HOLD_NS) begin
       hold_broken = 1'b1;
@@ -70,10 +74,16 @@ module limnand_macro_model #(
     last_rise = $realtime;
     reading = 1'b0;
 
-    if ((REN || WEN) && $realtime - code_change < SETTLE_NS)
+    if ((REN || WEN) && enabled && $realtime - code_change < SETTLE_NS)
       unsettled_accesses++;
 
-    if (WEN === 1'b1) begin
+    if (enabled === 1'b0) begin
+      // asleep: no access, DOUT holds
+    end else if (enabled !== 1'b1 && (REN !== 1'b0 || WEN !== 1'b0)) begin
+      if (WEN !== 1'b0)
+        memory[ADDR] = 16'hxxxx;
+      DOUT <= #(ACCESS_NS) 16'hxxxx;
+    end else if (WEN === 1'b1) begin
       memory[ADDR] = DIN;
     end else if (REN === 1'b1) begin
       reading = 1'b1;

@@ -7,14 +7,14 @@ reference from a 5-bit NAND contention DAC that tracks VDD. The reference code i
 once at 1.2 V and 27 C (`make trim`) and then held fixed.
 
 ```
-       TRIM[4:0] TEST BIST_CODE[4:0]          CLK REN WEN ADDR[3:0] DIN[15:0]
+       TRIM[4:0] TEST BIST_CODE[4:0]          CLK REN WEN SLEEP ADDR[3:0] DIN[15:0]
               |     |     |                        |
-              +-----v-----+                        |
-              | trim mux  |                        |
-              +-----+-----+                        |
-              +-----v------+                +------v----------------------+
-              | NAND DAC   |                | control + input latches     |
-              | 5 b + unit |                | PRE_N SAE SAEB WE WDE       |
+              +-----v-----+      EN                |
+              | trim mux  |<-----------+           |
+              +-----+-----+            |           |
+              +-----v------+    EN     |    +------v----------------------+
+              | NAND DAC   |<----------+----| control + input latches     |
+              | 5 b + unit |                | PRE_N SAE SAEB WE WDE EN    |
               +-----+------+                +---+-----------+-------------+
                     | VREF                      |           |
   +-----------------|---------------------------|--+    +---v----------+
@@ -112,6 +112,30 @@ takes D3 instead of D4, so VREF rises by 11.4 mV from code 15 to 16 (fails
 model_dac_monotonic), and a BIST that sums the midpoint in 5 bits (fails bist_bench). CI
 catches all five.
 
+### Sleep
+
+The sleep rows are not yet in a CI run. Their figures come from `signoff sim
+signoff/limnand.toml BENCH --corner C --samples 0 -j 2` on this design, with the standby
+and wakeup benches at all five corners and wakeup_read at ss_hot and sf_cold:
+
+| Row | Limit | Result | Netlist | Corner |
+|---|---|---|---|---|
+| standby_current_vdd, VDD rail with SLEEP high and the clock stopped | 3 uA or less | 3.032 uA, missed (0.030 to 0.818 uA elsewhere) | extracted array | ff_hot |
+| standby_current_vdda | 3 uA or less | 0.233 uA | extracted array | ff_hot |
+| wakeup_settle, EN rising to VREF within 2 mV, from VDD | 160 ns or less | 50.6 ns (21.2 to 31.7 elsewhere) | schematic | ss_hot |
+| wakeup_read_errors, reads 8 cycles after SLEEP falls | 0 bits | 0 (margin 435.9 and 408.4 mV) | extracted array | ss_hot, sf_cold |
+| wakeup_asleep_ignored, DOUT changes and wordline or SAE rises while asleep | 0 | 0 | extracted array | ss_hot, sf_cold |
+
+The standby bench stores 0 in every cell, the array's worst pattern at ff_hot. There the
+VDD rail splits into the comparators (849 nA), control (713 nA), decoder (387 nA), DOUT
+buffers with their dummies (291 nA), DAC (246 nA), the array's bitlines (218 nA), sense
+timer (129 nA), precharge row (103 nA), trim mux (66 nA) and write drivers (31 nA). The
+row misses by 32 nA and is on signoff/pending. The same deck with the ripple bench's words
+stored gives 2.996 uA. With SLEEP low and the clock stopped the VDD rail draws 60.1 uA at
+ff_hot and 39.1 uA at tt, nearly all of it the DAC's. A copy of the control whose REN
+and WEN latches ignore EN gives 16 read errors and 19 events asleep in the wakeup_read
+bench at sf_cold.
+
 ### Crossings
 
 `make crossings` (once, outside CI, 8.9 min wall on 8 cores; the extracted array and
@@ -146,6 +170,9 @@ have waited for a core, and these are upper bounds of its CPU time):
 | limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.8 min |
 | limnand | startup | 5 | 48 to 56 s | 4.4 min |
 | limnand | test_code | 5 | 43 to 47 s | 3.7 min |
+| limnand | standby | 5 | 71 to 87 s | 6.4 min |
+| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.0 to 2.1 min | 4.1 min |
+| limnand | wakeup | 5 | 22 to 27 s | 2.2 min |
 | limnand | leakage, leakage_load | 1 each | 2.4, 1.8 min | 4.2 min |
 | limnand | bist_flow | 1 | 1.4 min | 1.4 min |
 | limnand | model_dac | 1 | 24 s | 0.4 min |
@@ -161,6 +188,8 @@ the DAC fault reran a whole model run, took 34 min 58 s and gave the same figure
 later one of commit 98d350f took 33 min 16 s (200 CPU-min; rows 1730 s, faults 235 s), again
 with the same figures, so the wall time varies by about 2 min from run to run. The
 pattern and model benches are above the 5 and 6 CPU-min a run that the plan budgets.
+The standby, wakeup_read and wakeup rows were timed in `signoff sim` runs two at a time,
+not in that CI run. Together the three add about 13 CPU-min.
 
 ## Layout
 
@@ -197,7 +226,7 @@ that the schematic had estimated.
 | `make crossings` | Shortest bench of each block at the five crossings, written to crossings/record.md |
 | `make trim` | 32-code reference sweep at tt on the extracted array, written to trim/record.csv (`JOBS=N` runs N at a time) |
 | `make datasheet-plots` | The datasheet's curves in doc/, from a sign-off run (`RUN=build/signoff/limnand`, after `make test`) and trim/record.csv; needs matplotlib |
-| `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc and the preset includes |
+| `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc, the preset includes and benches/standby_macro.inc |
 
 The project needs the `signoff` command, ngspice, Icarus Verilog (iverilog, vvp), Yosys,
 OpenROAD with OpenSTA and OpenROAD-flow-scripts (`FLOW_HOME`, by default /opt/orfs/flow)
@@ -226,18 +255,34 @@ hold time while CLK is still high.
 | Array | cells/limnand_array.spice (from cells/gen_array.py), drawn by layout/limnand_array.py | Pull-up 0.15/0.30, pull-down 0.30/0.13, write access 0.20/0.13, read driver 0.40/0.13, read access 0.20/0.13 (um) |
 | Precharge | cells/limnand_precharge.spice, drawn by layout/limnand_precharge.py | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
 | Write driver | cells/limnand_write_driver.spice | PMOS hold WBL and WBLB high, NMOS stacks of 0.6/0.13 pull one low with WDE |
-| Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
+| Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 with EN on their B input against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
 | Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 1.4/0.7 (0.98 um2), input PMOS 1.2/1.0, SAE on the upper NMOS |
 | Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
-| Control | cells/limnand_control.spice | sg13g2 latches, enable gating, SAE and SAEB delays, wordline replica |
-| Trim mux | cells/limnand_trim_mux.spice | Five sg13g2_mux2_1, D = TEST ? BIST_CODE : TRIM |
-| Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE) and the DOUT buffers |
+| Control | cells/limnand_control.spice | sg13g2 latches (REN and WEN with a reset from EN), EN = TEST or not SLEEP, enable gating, SAE and SAEB delays, wordline replica |
+| Trim mux | cells/limnand_trim_mux.spice | An sg13g2_a22oi_1 and an sg13g2_nor2_1 a bit, D = EN and (TEST ? BIST_CODE : TRIM) |
+| Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE, EN) and the DOUT buffers |
 
 The drawn cells carry no estimated wire load in their schematics; every bench simulates
 their extracted netlists. The row wires outside them keep estimated loads from a 3.5 um
 column pitch and the tech LEF's capacitance per um. The control block has one port more
 than the Blocks table of the Limnand architecture, WDE, because the write drivers must
 release after the wordlines fall while WE itself drops with CLK.
+
+### Sleep
+
+SLEEP is latched with REN and WEN in the same transparent-while-HOLD-low latch. While the
+latched SLEEP is high and TEST is low, control holds EN low. EN clears the REN and WEN
+latches, so no wordline rises and DOUT and the array keep their data. The DAC's always-on
+units take EN on their B input and the trim mux gates every code bit with it, so every
+stack of the DAC is open and VREF rests at VDD. TEST overrides SLEEP, and a BIST pass
+cannot be cut short by a power manager that holds SLEEP.
+
+We take EN from the latch rather than from the pin. While CLK is high the latch holds, so
+SLEEP cannot move VREF or cut an access in flight. Once the clock stops low the latch is
+transparent, so SLEEP held high after the last rising edge keeps the DAC off, and SLEEP
+falling while the clock is stopped wakes the DAC at once. After SLEEP falls the first read
+must wait 8 cycles, as after a TEST or BIST_CODE change. Writes do not use VREF and may
+come at once.
 
 ### Trim window
 
@@ -268,7 +313,8 @@ would not catch a BIST that skipped the inverse pattern; a stuck-at cell model w
 | CLK | in | 50 MHz clock, rising edge starts the access |
 | ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
 | TRIM[4:0] | in | Fixed reference code, static |
-| TEST | in | High selects BIST_CODE for the DAC instead of TRIM. Wait 8 cycles after it or BIST_CODE changes |
+| SLEEP | in | Latched at the rising edge with REN and WEN. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
+| TEST | in | High selects BIST_CODE for the DAC instead of TRIM, and overrides SLEEP. Wait 8 cycles after it or BIST_CODE changes |
 | BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
 | DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2 (the kit's Liberty gives it a max_capacitance of 0.6 pF); the comparator's SR latch drives only that buffer, and its other output an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
 | VDD, VDDA, VSS | supply | Periphery, array cells, ground |
