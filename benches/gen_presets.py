@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the .ic presets of the array: benches/ripple_preset.inc, words_preset.inc and precharge_preset.inc."""
+"""Write the .ic presets of the array: benches/ripple_preset.inc, words_preset.inc, precharge_preset.inc and zero_preset.inc."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -47,6 +47,11 @@ def words() -> str:
     return "\n".join(lines) + "\n"
 
 
+def zeros() -> str:
+    lines = [HEADER, "", "* EVERY CELL AT 0"] + storage("xm.xarr.", lambda row, column: False) + bitlines()
+    return "\n".join(lines) + "\n"
+
+
 def precharge() -> str:
     lines = [HEADER, "", "* EVERY CELL AT 0"] + storage("xarr.", lambda row, column: False)
     return "\n".join(lines) + "\n"
@@ -56,3 +61,4 @@ if __name__ == "__main__":
     (HERE / "ripple_preset.inc").write_text(ripple())
     (HERE / "words_preset.inc").write_text(words())
     (HERE / "precharge_preset.inc").write_text(precharge())
+    (HERE / "zero_preset.inc").write_text(zeros())

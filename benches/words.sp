@@ -17,6 +17,7 @@ VDDB vdd 0 {vdd}
 * run of CI.
 VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 VWEN wen_s 0 pwl(0 {vdd} 146n {vdd} 146.1n 0)
+VSLEEP sleep_s 0 0
 VREN ren_s 0 pwl(0 0 146n 0 146.1n {vdd})
 VA0 a0_s 0 pulse(0 {vdd} 6n {tr} {tr} {20n-tr} 40n)
 VA1 a1_s 0 pulse(0 {vdd} 26n {tr} {tr} {40n-tr} 80n)
