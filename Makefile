@@ -4,7 +4,7 @@ CONFIG := signoff/limnand.toml
 JOBS ?= 8
 CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
-CROSSING_BENCHES := dac startup test_code sense_range offset decoder leakage read_short
+CROSSING_BENCHES := dac startup test_code sense_range offset decoder leakage read_short wakeup
 
 .PHONY: run test netlists trim gds plots datasheet-plots crossings offset-seeds sense-sweep
 

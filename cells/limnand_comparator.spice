@@ -29,15 +29,14 @@ XMI3C drive_m SAEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI3D drive_m down_m VDD VDD sg13_lv_pmos w=4.0u l=0.5u
 
 * CROSS-COUPLED CORE
-* Longer than minimum for the same reason as the drive pair.
-XMI4A core_p core_m tail_p VSS sg13_lv_nmos w=2.0u l=0.35u
-XMI4B tail_p drive_p VSS VSS sg13_lv_nmos w=2.0u l=0.35u
-XMI4C core_p core_m VDD VDD sg13_lv_pmos w=2.0u l=0.35u
-XMI4D core_p drive_p VDD VDD sg13_lv_pmos w=2.0u l=0.35u
-XMI5A core_m core_p tail_m VSS sg13_lv_nmos w=2.0u l=0.35u
-XMI5B tail_m drive_m VSS VSS sg13_lv_nmos w=2.0u l=0.35u
-XMI5C core_m core_p VDD VDD sg13_lv_pmos w=2.0u l=0.35u
-XMI5D core_m drive_m VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMI4A core_p core_m tail_p VSS sg13_lv_nmos w=1.5u l=0.25u
+XMI4B tail_p drive_p VSS VSS sg13_lv_nmos w=1.5u l=0.25u
+XMI4C core_p core_m VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMI4D core_p drive_p VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMI5A core_m core_p tail_m VSS sg13_lv_nmos w=1.5u l=0.25u
+XMI5B tail_m drive_m VSS VSS sg13_lv_nmos w=1.5u l=0.25u
+XMI5C core_m core_p VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMI5D core_m drive_m VDD VDD sg13_lv_pmos w=1.5u l=0.25u
 
 * OUTPUT LATCH
 * Kept small because its gate load on the core depends on the stored bit, and

@@ -20,10 +20,10 @@ XMR2A rdrive VDD rmid VSS sg13_lv_nmos w=3.0u l=0.13u
 XMR2B rmid rdown VSS VSS sg13_lv_nmos w=4.0u l=0.5u
 XMR2C rdrive VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMR2D rdrive rdown VDD VDD sg13_lv_pmos w=4.0u l=0.5u
-XMR4A rcore VDD rtail VSS sg13_lv_nmos w=2.0u l=0.35u
-XMR4B rtail rdrive VSS VSS sg13_lv_nmos w=2.0u l=0.35u
-XMR4C rcore VDD VDD VDD sg13_lv_pmos w=2.0u l=0.35u
-XMR4D rcore rdrive VDD VDD sg13_lv_pmos w=2.0u l=0.35u
+XMR4A rcore VDD rtail VSS sg13_lv_nmos w=1.5u l=0.25u
+XMR4B rtail rdrive VSS VSS sg13_lv_nmos w=1.5u l=0.25u
+XMR4C rcore VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XMR4D rcore rdrive VDD VDD sg13_lv_pmos w=1.5u l=0.25u
 
 * SENSE END
 * SAEB falls once the replica's drive node rises, and rises again with SAEI.

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-BENCHES = ("dac", "startup", "test_code", "sense_range", "offset", "decoder", "leakage", "read_short")
+BENCHES = ("dac", "startup", "test_code", "sense_range", "offset", "decoder", "leakage", "read_short", "wakeup")
 
 
 def section(runs: Path, bench: str) -> list[str]:

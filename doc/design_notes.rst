@@ -565,6 +565,22 @@ the startup bench at ss_hot.
      - not run
      - not run
      - not run
+   * - 9: as 6, core back at 1.5/0.25
+     - 3.84 / 7.25
+     - -9.5 / -48.1
+     - in the README's CI run
+     - in the README's CI run
+     - in the README's CI run
+     - in the README's CI run
+     - in the README's CI run
+   * - 10: as 9, drive NMOS back at 2.0/0.5 (screening)
+     - not run / 8.55
+     - not run / -46.7
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
 - The self-timed window alone mends the floor. With the original sizes sense_range gives
   0 errors at VREF(31) - 30 mV at every corner and at ss, 1.08 V, 0 C, where the fixed
@@ -577,13 +593,23 @@ the startup bench at ss_hot.
   the full run): input NMOS 4.1, SAE NMOS 3.1, drive PMOS 4.0, drive NMOS 2.0, core
   4.1 mV, and 0.3 mV or less for the input PMOS, the latch and the timer. No group
   dominates, so attempts 5 to 8 enlarge them together.
-- Attempt 6 is taken. It reaches 7.08 mV at 0.75 VDD, 1.9 mV inside the plan's 9 mV, at
-  a cost of 2.2 pJ a read at tt (8.66 against 6.47 pJ, supply current 361 against
-  270 uA, inside the plan's 400 uA), 16 mV more RBL kick at tt and 24 mV at ff_hot, and
-  0.27 ns of access time at tt. Almost all the energy is the drive pair's gate on the two
-  down nodes, which both fall in every read. The cheaper attempts 5 and 8 stay above
-  9 mV, and attempt 7 buys its sigma with a longer input NMOS whose kick moves the mean
-  offset a further 9 mV towards a 1.
+- Attempt 6 reaches 7.08 mV at 0.75 VDD, 1.9 mV inside the plan's 9 mV, at a cost of
+  2.2 pJ a read at tt (8.66 against 6.47 pJ, supply current 361 against 270 uA, inside
+  the plan's 400 uA), 16 mV more RBL kick at tt and 24 mV at ff_hot, and 0.27 ns of
+  access time at tt. Almost all the energy is the drive pair's gate on the two down
+  nodes, which both fall in every read. At ss_hot, sf_cold and fs_hot it gave 0 errors
+  and a decision slack of 812, 614 and 429 ps, and 200 seeds gave 4.19 and 6.56 mV. The
+  cheaper attempts 5 and 8 stay above 9 mV, and attempt 7 buys its sigma with a longer
+  input NMOS whose kick moves the mean offset a further 9 mV towards a 1.
+- Attempt 6 then failed the standby row (section Sleep): its comparators leak 1.55 uA
+  asleep at ff_hot against 0.85 uA, and the VDD rail comes to 3.82 uA. In this kit a
+  longer device leaks more, not less: the SAE NMOS at 4.0/0.18 and 4.0/0.25 took the
+  comparators to 1.98 and 2.58 uA (standby bench, ff_hot, copies of its deck). Putting
+  one group back at a time in copies of the deck gave the core 0.36 uA of the rise, the
+  SAE NMOS 0.20 uA, the drive NMOS 0.15 uA and the drive PMOS none. The larger core bought
+  no sigma (attempt 9, 7.25 against 7.08 mV), so attempt 9 is taken, with the VDD rail
+  asleep at 3.45 uA. Putting the drive NMOS back as well (attempt 10) saves another
+  0.15 uA but leaves sigma 0.45 mV inside 9 mV, less than its standard error of 1 mV.
 - The kick raises a read-1 bitline and so adds to its margin. It reaches VREF as well
   (20.6 mV at tt, 29.9 mV at ff_hot for attempt 6, against 12.7 and -19.6 mV for
   attempt 4), which every read margin above 400 mV absorbs.
@@ -659,9 +685,11 @@ Figures in this section come from ``signoff sim signoff/limnand.toml BENCH --cor
   to 66 nA, and the rail to 2.996 uA (standby, ff_hot, before and after).
 - The leakage bench finds every cell at 0 the worst pattern at ff_hot, with 36 nA more on
   the bitlines than the checkerboard. The standby bench now stores that pattern, and the
-  VDD rail is 3.032 uA, 32 nA over its 3 uA. Most of it is the leakage of blocks that
-  sleep does not touch, led by the comparators (849 nA) and control's input latches, so
-  the row is on signoff/pending.
+  VDD rail was 3.032 uA with the comparators of the time, 32 nA over its 3 uA. Most of it
+  is the leakage of blocks that sleep does not touch, led by the comparators (849 nA) and
+  control's input latches. The comparator that meets the plan's offset leaks 1.19 uA, and
+  the rail comes to 3.45 uA (section Self-timed sense window), so the row is on
+  signoff/pending.
 - The standby deck first preset the comparators' SR latches with .ic on xm.xsa0.q, which
   ngspice refuses because Q is a port of the comparator. The presets now name the macro's
   nets SAQ and SAQB. Without them the operating point leaves each latch at its midpoint

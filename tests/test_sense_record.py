@@ -1,12 +1,14 @@
+import importlib.util
 import statistics
-import sys
 
 import pytest
 
 from stand_in import ROOT
 
-sys.path.insert(0, str(ROOT / "sense"))
-import record  # noqa: E402
+# Loaded under its own name, because the trim and crossings scripts are also record.py.
+SPEC = importlib.util.spec_from_file_location("sense_record", ROOT / "sense" / "record.py")
+record = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(record)
 
 
 def write_sample(folder, ratio, seed, offset, after_one=None, text=None):

@@ -248,6 +248,8 @@ that the schematic had estimated.
 | `make gds` | Draws the array and the precharge row into build/gds/ |
 | `make plots` | Writes the two layout pictures in doc/ |
 | `make crossings` | Shortest bench of each block at the five crossings, written to crossings/record.md |
+| `make offset-seeds` | Comparator offset over 200 seeds at tt and both common modes, written to sense/offset_seeds.md and sense/offset_seeds.csv |
+| `make sense-sweep` | sense_range at every code and the five corners, nominal devices, written to sense/sweep.md |
 | `make trim` | 32-code reference sweep at tt on the extracted array, written to trim/record.csv (`JOBS=N` runs N at a time) |
 | `make datasheet-plots` | The datasheet's curves in doc/, from a sign-off run (`RUN=build/signoff/limnand`, after `make test`) and trim/record.csv; needs matplotlib |
 | `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc, the preset includes and benches/standby_macro.inc |
@@ -265,8 +267,12 @@ input latches are transparent, every RBL is precharged, WBL and WBLB are held hi
 the comparators are in reset with their outputs held. At the rising edge the latches close
 and the decoder raises one read or one write wordline. In a read, SAE rises five
 sg13g2_dlygate4sd3 cells after the gated read enable, and each comparator sets its SR
-latch (SAQ = 1 for RBL above VREF). SAEB falls one more dlygate4sd3 later and forces
-every core to finish. REN with WEN is a write, and DOUT keeps the last read.
+latch (SAQ = 1 for RBL above VREF). The sense timer ends the window: it holds a replica of
+the comparator's VREF-side input stage and drive gate, and SAEB falls once the replica's
+race is done, which forces every core to finish. The replica's input NMOS is 0.7 of the
+comparator's width, so its race ends after every comparator's, and the window stretches
+with the race at low VREF and slow corners. REN with WEN is a write, and DOUT keeps the
+last read.
 
 The falling edge is ordered by a replica of the wordline path in control (the same
 enable, buffer and and3_2 gates into an estimated wordline load). HOLD stays high until
@@ -280,9 +286,10 @@ hold time while CLK is still high.
 | Precharge | cells/limnand_precharge.spice, drawn by layout/limnand_precharge.py | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
 | Write driver | cells/limnand_write_driver.spice | PMOS hold WBL and WBLB high, NMOS stacks of 0.6/0.13 pull one low with WDE |
 | Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 with EN on their B input against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
-| Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 1.4/0.7 (0.98 um2), input PMOS 1.2/1.0, SAE on the upper NMOS |
+| Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 2.0/0.7 (1.4 um2), input PMOS 1.2/1.0, SAE NMOS 4.0/0.13 on the upper side, drive pair 4.0/0.5, core 1.5/0.25 |
+| Sense timer | cells/limnand_sense_timer.spice | SAE buffer, a replica of the comparator's input NAND (input NMOS 1.4/0.7) on VREF and of its drive gate, and the NAND2 and buffer that make SAEB |
 | Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
-| Control | cells/limnand_control.spice | sg13g2 latches (REN and WEN with a reset from EN), EN = TEST or not SLEEP, enable gating, SAE and SAEB delays, wordline replica |
+| Control | cells/limnand_control.spice | sg13g2 latches (REN and WEN with a reset from EN), EN = TEST or not SLEEP, enable gating, the SAE delay chain, wordline replica |
 | Trim mux | cells/limnand_trim_mux.spice | An sg13g2_a22oi_1 and an sg13g2_nor2_1 a bit, D = EN and (TEST ? BIST_CODE : TRIM) |
 | Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE, EN) and the DOUT buffers |
 

@@ -5,108 +5,109 @@
 ## dac
 
 ```
-dac ss_cold: vref_sample=0.50704..0.90584, idac_avg=-2.0977e-05, top_gap_mv=174.16, step_max_mv=17.792, step_min_mv=6.2078, bottom_ratio=0.46948, vref0_mv=905.84, vref31_mv=507.04, idac_ua=20.977
-dac ff_hot_low: vref_sample=0.52853..0.86615, idac_avg=-3.6116e-05, top_gap_mv=213.85, step_max_mv=19.21, step_min_mv=6.2917, bottom_ratio=0.48938, vref0_mv=866.15, vref31_mv=528.53, idac_ua=36.116
-dac ff_cold_high: vref_sample=0.65293..1.0511, idac_avg=-7.0905e-05, top_gap_mv=268.91, step_max_mv=24.114, step_min_mv=7.4302, bottom_ratio=0.49464, vref0_mv=1051.1, vref31_mv=652.93, idac_ua=70.905
-dac ss_passives_fast: vref_sample=0.51694..0.89922, idac_avg=-1.8945e-05, top_gap_mv=180.78, step_max_mv=18.615, step_min_mv=6.0752, bottom_ratio=0.47865, vref0_mv=899.22, vref31_mv=516.94, idac_ua=18.945
-dac ff_passives_slow: vref_sample=0.65293..1.0511, idac_avg=-7.0905e-05, top_gap_mv=268.91, step_max_mv=24.114, step_min_mv=7.4302, bottom_ratio=0.49464, vref0_mv=1051.1, vref31_mv=652.93, idac_ua=70.905
-row dac_top_gap, met on the schematic: 174.1596 mV (at least 150) at ss_cold; 5 values from 174.16 to 268.91
-row dac_step, met on the schematic: 24.114 mV (at most 30) at ff_cold_high; 5 values from 17.792 to 24.114
+dac ss_cold: vref_sample=0.50704..0.90584, idac_avg=-2.0977e-05, top_gap_mv=174.16, step_max_mv=17.792, step_min_mv=6.2077, bottom_ratio=0.46948, vref0_mv=905.84, vref31_mv=507.04, idac_ua=20.977
+dac ff_hot_low: vref_sample=0.52853..0.86614, idac_avg=-3.6105e-05, top_gap_mv=213.86, step_max_mv=19.208, step_min_mv=6.2917, bottom_ratio=0.48938, vref0_mv=866.14, vref31_mv=528.53, idac_ua=36.105
+dac ff_cold_high: vref_sample=0.65293..1.0511, idac_avg=-7.089e-05, top_gap_mv=268.93, step_max_mv=24.111, step_min_mv=7.4302, bottom_ratio=0.49464, vref0_mv=1051.1, vref31_mv=652.93, idac_ua=70.89
+dac ss_passives_fast: vref_sample=0.51694..0.89921, idac_avg=-1.8945e-05, top_gap_mv=180.79, step_max_mv=18.615, step_min_mv=6.0752, bottom_ratio=0.47865, vref0_mv=899.21, vref31_mv=516.94, idac_ua=18.945
+dac ff_passives_slow: vref_sample=0.65293..1.0511, idac_avg=-7.089e-05, top_gap_mv=268.93, step_max_mv=24.111, step_min_mv=7.4302, bottom_ratio=0.49464, vref0_mv=1051.1, vref31_mv=652.93, idac_ua=70.89
+row dac_top_gap, met on the schematic: 174.1604 mV (at least 150) at ss_cold; 5 values from 174.16 to 268.93
+row dac_step, met on the schematic: 24.111 mV (at most 30) at ff_cold_high; 5 values from 17.792 to 24.111
 row dac_bottom_ratio, met on the schematic: 0.4694778 (at least 0.4, at most 0.6) at ss_cold; 5 values from 0.46948 to 0.49464
 Not a sign-off. Schematic of sg13g2_buf_2, limnand_dac, limnand_comparator; runs in build/crossings/dac/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDD minus VREF at code 0 (transistors) | at least 150 | 174.16 | mV | ss_cold | 174.16 | 268.91 | met on the schematic |
-| Largest VREF step between adjacent codes with VREF at or below VDD - 120 mV (transistors) | at most 30 | 24.114 | mV | ff_cold_high | 17.792 | 24.114 | met on the schematic |
+| VDD minus VREF at code 0 (transistors) | at least 150 | 174.16 | mV | ss_cold | 174.16 | 268.93 | met on the schematic |
+| Largest VREF step between adjacent codes with VREF at or below VDD - 120 mV (transistors) | at most 30 | 24.111 | mV | ff_cold_high | 17.792 | 24.111 | met on the schematic |
 | VREF over VDD at code 31 (transistors) | at least 0.4, at most 0.6 | 0.46948 |  | ss_cold | 0.46948 | 0.49464 | met on the schematic |
 
 ## startup
 
 ```
-startup ss_cold: supply_time=9.5e-07, vref_final=0.65018, settle_time=9.9783e-07, vref_31=0.50704, vref_0=0.90584, edge_time=2.6003e-06, time_63=2.6114e-06, time_86=2.6194e-06, settle_ns=47.832, tau_ns=11.079, tau_tail_ns=8.039, vref_trim_mv=650.18
-startup ff_hot_low: supply_time=9.5e-07, vref_final=0.65295, settle_time=9.9829e-07, vref_31=0.52853, vref_0=0.86615, edge_time=2.6002e-06, time_63=2.6079e-06, time_86=2.6151e-06, settle_ns=48.288, tau_ns=7.701, tau_tail_ns=7.202, vref_trim_mv=652.95
-startup ff_cold_high: supply_time=9.5e-07, vref_final=0.79807, settle_time=9.9832e-07, vref_31=0.65293, vref_0=1.0511, edge_time=2.6002e-06, time_63=2.6049e-06, time_86=2.6095e-06, settle_ns=48.323, tau_ns=4.731, tau_tail_ns=4.58, vref_trim_mv=798.07
-startup ss_passives_fast: supply_time=9.5e-07, vref_final=0.64923, settle_time=9.988e-07, vref_31=0.51694, vref_0=0.89921, edge_time=2.6003e-06, time_63=2.6128e-06, time_86=2.6225e-06, settle_ns=48.8, tau_ns=12.449, tau_tail_ns=9.725, vref_trim_mv=649.23
-startup ff_passives_slow: supply_time=9.5e-07, vref_final=0.79807, settle_time=9.9837e-07, vref_31=0.65293, vref_0=1.0511, edge_time=2.6002e-06, time_63=2.6054e-06, time_86=2.6105e-06, settle_ns=48.366, tau_ns=5.192, tau_tail_ns=5.115, vref_trim_mv=798.07
-row reference_startup, met on the schematic: 48.8005 ns (at most 1000) at ss_passives_fast; 5 values from 47.832 to 48.8
-row reference_tau, met on the schematic: 12.449 ns (at most 15) at ss_passives_fast; 5 values from 4.731 to 12.449
+startup ss_cold: supply_time=9.5e-07, vref_final=0.65018, settle_time=9.9837e-07, vref_31=0.50704, vref_0=0.90584, edge_time=2.6003e-06, time_63=2.612e-06, time_86=2.6206e-06, settle_ns=48.367, tau_ns=11.709, tau_tail_ns=8.608, vref_trim_mv=650.18, vref_fast_final=0.65018, fast_settle_time=3.9353e-08, fast_supply_time=9.5e-09, settle_fast_ns=29.353
+startup ff_hot_low: supply_time=9.5e-07, vref_final=0.65295, settle_time=9.986e-07, vref_31=0.52853, vref_0=0.86614, edge_time=2.6002e-06, time_63=2.6084e-06, time_86=2.6161e-06, settle_ns=48.604, tau_ns=8.161, tau_tail_ns=7.74, vref_trim_mv=652.95, vref_fast_final=0.65295, fast_settle_time=2.6019e-08, fast_supply_time=9.5e-09, settle_fast_ns=16.019
+startup ff_cold_high: supply_time=9.5e-07, vref_final=0.79807, settle_time=9.9852e-07, vref_31=0.65293, vref_0=1.0511, edge_time=2.6002e-06, time_63=2.6052e-06, time_86=2.6101e-06, settle_ns=48.515, tau_ns=5.028, tau_tail_ns=4.926, vref_trim_mv=798.07, vref_fast_final=0.79807, fast_settle_time=1.9338e-08, fast_supply_time=9.5e-09, settle_fast_ns=9.3375
+startup ss_passives_fast: supply_time=9.5e-07, vref_final=0.64923, settle_time=9.9935e-07, vref_31=0.51694, vref_0=0.89921, edge_time=2.6003e-06, time_63=2.6135e-06, time_86=2.624e-06, settle_ns=49.351, tau_ns=13.206, tau_tail_ns=10.478, vref_trim_mv=649.23, vref_fast_final=0.64923, fast_settle_time=3.8944e-08, fast_supply_time=9.5e-09, settle_fast_ns=28.944
+startup ff_passives_slow: supply_time=9.5e-07, vref_final=0.79807, settle_time=9.9856e-07, vref_31=0.65293, vref_0=1.0511, edge_time=2.6002e-06, time_63=2.6057e-06, time_86=2.6111e-06, settle_ns=48.558, tau_ns=5.485, tau_tail_ns=5.465, vref_trim_mv=798.07, vref_fast_final=0.79807, fast_settle_time=2.0258e-08, fast_supply_time=9.5e-09, settle_fast_ns=10.258
+row reference_startup, met on the schematic: 49.3514 ns (at most 1000) at ss_passives_fast; 5 values from 48.367 to 49.351
+row reference_tau, met on the schematic: 13.206 ns (at most 15) at ss_passives_fast; 5 values from 5.028 to 13.206
+row reference_startup_fast, met on the schematic: 29.35319 ns (at most 200) at ss_cold; 5 values from 9.3375 to 29.353
 Not a sign-off. Schematic of sg13g2_buf_2, limnand_dac, limnand_comparator; runs in build/crossings/startup/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Reference within 2 mV of its final value after the supply reaches 95% (transistors) | at most 1000 | 48.8 | ns | ss_passives_fast | 47.832 | 48.8 | met on the schematic |
-| VREF time constant after a code step (transistors) | at most 15 | 12.449 | ns | ss_passives_fast | 4.731 | 12.449 | met on the schematic |
+| Reference within 2 mV of its final value after the supply reaches 95% (transistors) | at most 1000 | 49.351 | ns | ss_passives_fast | 48.367 | 49.351 | met on the schematic |
+| VREF time constant after a code step (transistors) | at most 15 | 13.206 | ns | ss_passives_fast | 5.028 | 13.206 | met on the schematic |
+| Reference within 2 mV of its final value after the end of a 10 ns supply ramp (transistors) | at most 200 | 29.353 | ns | ss_cold | 9.3375 | 29.353 | met on the schematic |
 
 ## test_code
 
 ```
-test_code ss_cold: vref_final=0.50704..0.90584, vref_before=0.50704..0.90584, edge=5.0059e-07..2.0005e-06, quiet=5.398e-07..2.0406e-06, vref_wait=0.50704..0.90583, settle_ns=44.259, residual_mv=0.0064
-test_code ff_hot_low: vref_final=0.52853..0.86615, vref_before=0.52853..0.86615, edge=5.0037e-07..2.0003e-06, quiet=5.3488e-07..2.023e-06, vref_wait=0.52853..0.86615, settle_ns=37.455, residual_mv=0
-test_code ff_cold_high: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0027e-07..2.0002e-06, quiet=5.2293e-07..2.0142e-06, vref_wait=0.65293..1.0511, settle_ns=24.455, residual_mv=0.0034
-test_code ss_passives_fast: vref_final=0.51694..0.89921, vref_before=0.51694..0.89921, edge=5.0057e-07..2.0005e-06, quiet=5.4784e-07..2.0405e-06, vref_wait=0.51694..0.89921, settle_ns=52.195, residual_mv=0.0105
-test_code ff_passives_slow: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0027e-07..2.0002e-06, quiet=5.2559e-07..2.0158e-06, vref_wait=0.65293..1.0511, settle_ns=27.304, residual_mv=0.0034
-row test_code_settle, met on the schematic: 52.195 ns (at most 160) at ss_passives_fast; 5 values from 24.455 to 52.195
+test_code ss_cold: vref_final=0.50704..0.90584, vref_before=0.50704..0.90584, edge=5.0059e-07..2.0006e-06, quiet=5.4248e-07..2.0435e-06, vref_wait=0.50704..0.90583, settle_ns=47.185, residual_mv=0.0066
+test_code ff_hot_low: vref_final=0.52853..0.86614, vref_before=0.52853..0.86614, edge=5.0039e-07..2.0004e-06, quiet=5.3745e-07..2.0248e-06, vref_wait=0.52853..0.86614, settle_ns=40.181, residual_mv=0
+test_code ff_cold_high: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0028e-07..2.0003e-06, quiet=5.2467e-07..2.0154e-06, vref_wait=0.65293..1.0511, settle_ns=26.288, residual_mv=0.0035
+test_code ss_passives_fast: vref_final=0.51694..0.89921, vref_before=0.51694..0.89921, edge=5.0059e-07..2.0006e-06, quiet=5.5139e-07..2.0437e-06, vref_wait=0.51694..0.8992, settle_ns=55.999, residual_mv=0.0109
+test_code ff_passives_slow: vref_final=0.65293..1.0511, vref_before=0.65293..1.0511, edge=5.0028e-07..2.0003e-06, quiet=5.2734e-07..2.0169e-06, vref_wait=0.65293..1.0511, settle_ns=29.131, residual_mv=0.0035
+row test_code_settle, met on the schematic: 55.999 ns (at most 160) at ss_passives_fast; 5 values from 26.288 to 55.999
 Not a sign-off. Schematic of sg13g2_buf_1, limnand_trim_mux, limnand_dac, sg13g2_buf_2, limnand_comparator; runs in build/crossings/test_code/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst time for VREF to come within 2 mV of its final level after a BIST code step or a TEST change, through the trim mux, against the BIST's 8 idle cycles (transistors) | at most 160 | 52.195 | ns | ss_passives_fast | 24.455 | 52.195 | met on the schematic |
+| Worst time for VREF to come within 2 mV of its final level after a BIST code step or a TEST change, through the trim mux, against the BIST's 8 idle cycles (transistors) | at most 160 | 55.999 | ns | ss_passives_fast | 26.288 | 55.999 | met on the schematic |
 
 ## sense_range
 
 ```
-sense_range ss_cold: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.50704, case1_one_v=0.58704, case1_zero_v=0.42704, case2_code=0, case2_vref_v=0.90584, case2_one_v=1.04, case2_zero_v=0.82584, errors=16
-sense_range ff_hot_low: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.52853, case1_one_v=0.60853, case1_zero_v=0.44853, case2_code=0, case2_vref_v=0.86615, case2_one_v=1.04, case2_zero_v=0.78615, errors=0
-sense_range ff_cold_high: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_v=0.65293, case1_one_v=0.73293, case1_zero_v=0.57293, case2_code=0, case2_vref_v=1.0511, case2_one_v=1.28, case2_zero_v=0.97109, errors=0
-sense_range ss_passives_fast: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.51694, case1_one_v=0.59694, case1_zero_v=0.43694, case2_code=0, case2_vref_v=0.89922, case2_one_v=1.04, case2_zero_v=0.81922, errors=0
-sense_range ff_passives_slow: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_v=0.65293, case1_one_v=0.73293, case1_zero_v=0.57293, case2_code=0, case2_vref_v=1.0511, case2_one_v=1.28, case2_zero_v=0.97109, errors=0
-row sense_range, missed on the schematic: 16 bits (at most 0) at ss_cold; 5 values from 0 to 16, 1 outside
-Not a sign-off. Schematic of sg13g2_buf_1, limnand_dac, sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1 and 2 more; runs in build/crossings/sense_range/spec
-signoff sim exited 1
+sense_range ss_cold: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.50704, case1_one_v=0.58704, case1_zero_v=0.42704, case2_code=0, case2_vref_v=0.90584, case2_one_v=1.04, case2_zero_v=0.82584, case3_code=31, case3_vref_v=0.47704, case3_one_v=0.55704, case3_zero_v=0.39704, errors=0
+sense_range ff_hot_low: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.52853, case1_one_v=0.60853, case1_zero_v=0.44853, case2_code=0, case2_vref_v=0.86613, case2_one_v=1.04, case2_zero_v=0.78613, case3_code=31, case3_vref_v=0.49854, case3_one_v=0.57854, case3_zero_v=0.41854, errors=0
+sense_range ff_cold_high: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_v=0.65293, case1_one_v=0.73293, case1_zero_v=0.57293, case2_code=0, case2_vref_v=1.0511, case2_one_v=1.28, case2_zero_v=0.97107, case3_code=31, case3_vref_v=0.62293, case3_one_v=0.70293, case3_zero_v=0.54293, errors=0
+sense_range ss_passives_fast: vdd_v=1.08, headroom_mv=40, case1_code=31, case1_vref_v=0.51694, case1_one_v=0.59694, case1_zero_v=0.43694, case2_code=0, case2_vref_v=0.89921, case2_one_v=1.04, case2_zero_v=0.81921, case3_code=31, case3_vref_v=0.48695, case3_one_v=0.56695, case3_zero_v=0.40695, errors=0
+sense_range ff_passives_slow: vdd_v=1.32, headroom_mv=40, case1_code=31, case1_vref_v=0.65293, case1_one_v=0.73293, case1_zero_v=0.57293, case2_code=0, case2_vref_v=1.0511, case2_one_v=1.28, case2_zero_v=0.97107, case3_code=31, case3_vref_v=0.62293, case3_one_v=0.70293, case3_zero_v=0.54293, errors=0
+row sense_range, met on the schematic: 0 bits (at most 0) at ss_cold; 5 values from 0 to 0
+Not a sign-off. Schematic of sg13g2_buf_1, limnand_dac, sg13g2_buf_2, limnand_sense_timer, limnand_comparator; runs in build/crossings/sense_range/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decisions of 16 comparators sharing VREF at code 31 and at the highest usable code (transistors) | at most 0 | 16 | bits | ss_cold | 0 | 16 | missed on the schematic |
+| Decisions of 16 comparators sharing VREF at code 31, 30 mV below code 31 and at the highest usable code (transistors) | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
 
 ## offset
 
 ```
-offset ss_cold vcm_ratio=0.5 mismatch: offset_mv=-7.75..4.25(sigma 8.49), repeat_mv=0, offset_after_one_mv=-7.75..4.75(sigma 8.84), history_mv=0..0.5(sigma 0.354)
-offset ss_cold vcm_ratio=0.75 mismatch: offset_mv=-35.25..-29.25(sigma 4.24), repeat_mv=0, offset_after_one_mv=-34.75..-28.75(sigma 4.24), history_mv=0.5
-offset ff_hot_low vcm_ratio=0.5 mismatch: offset_mv=-7.75..0.75(sigma 6.01), repeat_mv=0, offset_after_one_mv=-7.75..0.75(sigma 6.01), history_mv=0
-offset ff_hot_low vcm_ratio=0.75 mismatch: offset_mv=-40.25..-35.75(sigma 3.18), repeat_mv=0, offset_after_one_mv=-40.25..-35.25(sigma 3.54), history_mv=0..0.5(sigma 0.354)
-offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-7.75..-0.25(sigma 5.3), repeat_mv=0, offset_after_one_mv=-7.75..-0.25(sigma 5.3), history_mv=0
-offset ff_cold_high vcm_ratio=0.75 mismatch: offset_mv=-51.75..-46.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-51.25..-45.75(sigma 3.89), history_mv=0.5
-offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-6.75..2.25(sigma 6.36), repeat_mv=0, offset_after_one_mv=-6.25..2.25(sigma 6.01), history_mv=0..0.5(sigma 0.354)
-offset ss_passives_fast vcm_ratio=0.75 mismatch: offset_mv=-36.25..-30.75(sigma 3.89), repeat_mv=0, offset_after_one_mv=-36.25..-30.75(sigma 3.89), history_mv=0
-offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-7.75..-0.25(sigma 5.3), repeat_mv=0, offset_after_one_mv=-7.75..-0.25(sigma 5.3), history_mv=0
-offset ff_passives_slow vcm_ratio=0.75 mismatch: offset_mv=-51.75..-46.25(sigma 3.89), repeat_mv=0, offset_after_one_mv=-51.25..-45.75(sigma 3.89), history_mv=0.5
-row comparator_offset, met on the schematic: 8.485281 mV (at most 12) at ss_cold vcm_ratio=0.5, sigma of 2 samples; 10 values from 3.182 to 8.4853
-row offset_repeat, met on the schematic: 0 mV (at most 0.5) at ss_cold vcm_ratio=0.5 sample 1; 20 values from 0 to 0
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_8, sg13g2_dlygate4sd3_1, sg13g2_nand2_1, limnand_comparator; runs in build/crossings/offset/spec
+offset ss_cold vcm_ratio=0.5 mismatch: offset_mv=-5.25..-3.75(sigma 0.866), repeat_mv=0, offset_after_one_mv=-6.25..-4.75(sigma 0.866), history_mv=-1
+offset ss_cold vcm_ratio=0.75 mismatch: offset_mv=-33.75..-30.25(sigma 1.76), repeat_mv=0, offset_after_one_mv=-33.75..-30.25(sigma 1.76), history_mv=0
+offset ff_hot_low vcm_ratio=0.5 mismatch: offset_mv=-9.75..-7.75(sigma 1.04), repeat_mv=0, offset_after_one_mv=-9.75..-8.25(sigma 0.866), history_mv=-0.5..0(sigma 0.289)
+offset ff_hot_low vcm_ratio=0.75 mismatch: offset_mv=-39.75..-37.25(sigma 1.26), repeat_mv=0, offset_after_one_mv=-39.75..-37.25(sigma 1.26), history_mv=0
+offset ff_cold_high vcm_ratio=0.5 mismatch: offset_mv=-14.25..-12.75(sigma 0.866), repeat_mv=0, offset_after_one_mv=-14.75..-13.25(sigma 0.866), history_mv=-0.5
+offset ff_cold_high vcm_ratio=0.75 mismatch: offset_mv=-52.75..-49.25(sigma 1.76), repeat_mv=0, offset_after_one_mv=-52.25..-49.25(sigma 1.5), history_mv=0..0.5(sigma 0.289)
+offset ss_passives_fast vcm_ratio=0.5 mismatch: offset_mv=-5.75..-4.25(sigma 0.866), repeat_mv=0, offset_after_one_mv=-6.25..-4.75(sigma 0.866), history_mv=-0.5
+offset ss_passives_fast vcm_ratio=0.75 mismatch: offset_mv=-34.75..-31.75(sigma 1.53), repeat_mv=0, offset_after_one_mv=-34.75..-31.75(sigma 1.5), history_mv=0..0.5(sigma 0.289)
+offset ff_passives_slow vcm_ratio=0.5 mismatch: offset_mv=-14.25..-12.75(sigma 0.866), repeat_mv=0, offset_after_one_mv=-14.75..-13.25(sigma 0.866), history_mv=-0.5
+offset ff_passives_slow vcm_ratio=0.75 mismatch: offset_mv=-52.75..-49.25(sigma 1.76), repeat_mv=0, offset_after_one_mv=-52.25..-49.25(sigma 1.5), history_mv=0..0.5(sigma 0.289)
+row comparator_offset, met on the schematic: 1.755942 mV (at most 12) at ss_cold vcm_ratio=0.75, sigma of 3 samples; 10 values from 0.86603 to 1.7559
+row offset_repeat, met on the schematic: 0 mV (at most 0.5) at ss_cold vcm_ratio=0.5 sample 1; 30 values from 0 to 0
+Not a sign-off. Schematic of sg13g2_buf_2, limnand_sense_timer, limnand_comparator; runs in build/crossings/offset/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 | 8.4853 | mV | ss_cold vcm_ratio=0.5, sigma of 2 samples | 3.182 | 8.4853 | met on the schematic |
+| Sense comparator offset sigma before trim, fixed-seed mismatch, reference at half and three quarters of VDD (schematic) | at most 12 | 1.7559 | mV | ss_cold vcm_ratio=0.75, sigma of 3 samples | 0.86603 | 1.7559 | met on the schematic |
 | Difference between two bisections of the same mismatch draw in one run (schematic) | at most 0.5 | 0 | mV | ss_cold vcm_ratio=0.5 sample 1 | 0 | 0 | met on the schematic |
 
 ## decoder
 
 ```
-decoder ss_cold: tdrive=1.6425e-08..6.1643e-07, topen=1.6419e-08..6.3642e-07, errors=0, release_ns=0.6738
-decoder ff_hot_low: tdrive=1.5906e-08..6.1591e-07, topen=1.591e-08..6.359e-07, errors=0, release_ns=0.39429
-decoder ff_cold_high: tdrive=1.563e-08..6.1563e-07, topen=1.5633e-08..6.3564e-07, errors=0, release_ns=0.26896
-decoder ss_passives_fast: tdrive=1.6421e-08..6.1642e-07, topen=1.6419e-08..6.3641e-07, errors=0, release_ns=0.65127
-decoder ff_passives_slow: tdrive=1.563e-08..6.1563e-07, topen=1.5633e-08..6.3564e-07, errors=0, release_ns=0.26896
+decoder ss_cold: tdrive=1.6425e-08..6.1643e-07, topen=1.6421e-08..6.3643e-07, errors=0, release_ns=0.66597
+decoder ff_hot_low: tdrive=1.5906e-08..6.1591e-07, topen=1.5911e-08..6.3591e-07, errors=0, release_ns=0.40332
+decoder ff_cold_high: tdrive=1.563e-08..6.1563e-07, topen=1.5634e-08..6.3563e-07, errors=0, release_ns=0.27282
+decoder ss_passives_fast: tdrive=1.6421e-08..6.1642e-07, topen=1.6421e-08..6.3642e-07, errors=0, release_ns=0.64907
+decoder ff_passives_slow: tdrive=1.563e-08..6.1563e-07, topen=1.5634e-08..6.3563e-07, errors=0, release_ns=0.27282
 row decoder_select, met on the schematic: 0 cycles (at most 0) at ss_cold; 5 values from 0 to 0
 row decoder_select_tt, met on the schematic: 0 cycles (at most 0) at ss_cold; 5 values from 0 to 0
-row latch_release, met on the schematic: 0.2689573 ns (at least 0) at ff_cold_high; 5 values from 0.26896 to 0.6738
+row latch_release, met on the schematic: 0.2728204 ns (at least 0) at ff_cold_high; 5 values from 0.27282 to 0.66597
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_tielo, limnand_control, limnand_decoder; runs in build/crossings/decoder/spec
 ```
 
@@ -114,7 +115,7 @@ Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_tielo, limnand_control, limnan
 |---|---|---|---|---|---|---|---|
 | Cycles of all 16 addresses, read and write, in which a wordline other than exactly the addressed one rises (decoder and control, transistors) | at most 0 | 0 | cycles | ss_cold | 0 | 0 | met on the schematic |
 | The decoder_select figure at typical alone, where the planted decoder fault is aimed (decoder and control, transistors) | at most 0 | 0 | cycles | ss_cold | 0 | 0 | met on the schematic |
-| Least time from the addressed wordline falling below 0.1 VDD to the input latches opening or the write drivers releasing (decoder and control, transistors) | at least 0 | 0.26896 | ns | ff_cold_high | 0.26896 | 0.6738 | met on the schematic |
+| Least time from the addressed wordline falling below 0.1 VDD to the input latches opening or the write drivers releasing (decoder and control, transistors) | at least 0 | 0.27282 | ns | ff_cold_high | 0.27282 | 0.66597 | met on the schematic |
 
 ## leakage
 
@@ -135,12 +136,28 @@ Not a sign-off. Schematic of sg13g2_inv_1; runs in build/crossings/leakage/spec
 ## read_short
 
 ```
-read_short ss_cold: tline=2.5894e-08..6.5888e-08, tsense=2.82e-08..6.82e-08, reference=0.65521..0.65532, tkick=2.8131e-08..6.8131e-08, vref_start=0.65119..0.65137, line=0.016139..1.0893, line_start=1.0837..1.0845, errors=0, margin_mv=433.11, access_ns=3.5253, kick_rbl_mv=25.814, kick_vref_mv=11.092
-read_short ff_hot_low: tline=2.5599e-08..6.5604e-08, tsense=2.7549e-08..6.7551e-08, reference=0.66091..0.66092, tkick=2.75e-08..6.7503e-08, vref_start=0.65423..0.65425, line=0.014486..1.0977, line_start=1.0849..1.0856, errors=0, margin_mv=436.13, access_ns=2.7613, kick_rbl_mv=44.073, kick_vref_mv=13.13
-read_short ff_cold_high: tline=2.5419e-08..6.5401e-08, tsense=2.6695e-08..6.6651e-08, reference=0.80716..0.80738, tkick=2.6663e-08..6.6618e-08, vref_start=0.79967..0.79981, line=0.018682..1.3412, line_start=1.3264..1.3271, errors=0, margin_mv=533.05, access_ns=1.7906, kick_rbl_mv=52.661, kick_vref_mv=-20.892
-read_short ss_passives_fast: tline=2.5892e-08..6.5881e-08, tsense=2.8509e-08..6.8499e-08, reference=0.65572..0.65573, tkick=2.8436e-08..6.8425e-08, vref_start=0.65047..0.65055, line=0.012997..1.0937, line_start=1.0841..1.0864, errors=0, margin_mv=435.41, access_ns=3.8601, kick_rbl_mv=32.479, kick_vref_mv=12.464
-read_short ff_passives_slow: tline=2.5419e-08..6.5401e-08, tsense=2.6695e-08..6.6648e-08, reference=0.80641..0.80644, tkick=2.6663e-08..6.6616e-08, vref_start=0.79961..0.79962, line=0.01868..1.3414, line_start=1.3264..1.3273, errors=0, margin_mv=534.01, access_ns=1.7886, kick_rbl_mv=52.874, kick_vref_mv=-18.756
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_1, sg13g2_inv_1, limnand_control, limnand_decoder and 3 more; runs in build/crossings/read_short/spec
+read_short ss_cold: tline=2.5894e-08..6.5891e-08, tsense=2.8229e-08..6.8222e-08, tkick=2.8133e-08..6.8129e-08, tclock=2.5147e-08..6.5144e-08, reference=0.65648..0.65652, vref_start=0.65169..0.65196, line=0.022901..1.0896, line_start=1.084..1.0847, errors=0, margin_mv=432.18, access_ns=3.7521, clk_dout_ns=4.4989, kick_rbl_mv=37.678, kick_vref_mv=17.086
+read_short ff_hot_low: tline=2.5599e-08..6.5597e-08, tsense=2.7569e-08..6.7566e-08, tkick=2.7502e-08..6.7499e-08, tclock=2.5115e-08..6.5107e-08, reference=0.66524..0.66524, vref_start=0.65489..0.6549, line=0.019956..1.1039, line_start=1.0855..1.0861, errors=0, margin_mv=438.09, access_ns=2.9588, clk_dout_ns=3.449, kick_rbl_mv=61.136, kick_vref_mv=22.343
+read_short ff_cold_high: tline=2.5419e-08..6.5404e-08, tsense=2.6699e-08..6.6685e-08, tkick=2.6656e-08..6.6641e-08, tclock=2.5097e-08..6.5084e-08, reference=0.812..0.812, vref_start=0.80053..0.80061, line=0.025898..1.3481, line_start=1.3271..1.328, errors=0, margin_mv=535.17, access_ns=1.9016, clk_dout_ns=2.2239, kick_rbl_mv=71.687, kick_vref_mv=25.102
+read_short ss_passives_fast: tline=2.5891e-08..6.5891e-08, tsense=2.8537e-08..6.851e-08, tkick=2.8441e-08..6.8415e-08, tclock=2.5145e-08..6.5145e-08, reference=0.65849..0.65851, vref_start=0.65116..0.65135, line=0.017915..1.0951, line_start=1.0848..1.0854, errors=0, margin_mv=435.56, access_ns=4.1499, clk_dout_ns=4.8956, kick_rbl_mv=46.424, kick_vref_mv=19.9
+read_short ff_passives_slow: tline=2.5419e-08..6.5404e-08, tsense=2.6699e-08..6.6685e-08, tkick=2.6656e-08..6.6641e-08, tclock=2.5097e-08..6.5084e-08, reference=0.81067..0.81068, vref_start=0.80029..0.80036, line=0.025897..1.3481, line_start=1.3271..1.328, errors=0, margin_mv=536.49, access_ns=1.9031, clk_dout_ns=2.2254, kick_rbl_mv=71.724, kick_vref_mv=22.655
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_1, sg13g2_inv_1, limnand_control, limnand_sense_timer and 5 more; runs in build/crossings/read_short/spec
 ```
 
 No row holds this bench at these corners.
+
+## wakeup
+
+```
+wakeup ss_cold: vref_code=0.65018, idac_awake=-2.1557e-05, sleep_edge=3.0074e-07, top_time=3.2897e-07, vref_asleep=1.08, idac_sleep=-2.0639e-09, edge=8.0055e-07, quiet=8.4776e-07, vref_final=0.65018, vref_wait=0.65018, settle_ns=47.205, residual_mv=0, vref_code_mv=650.18, vref_gap_mv=0.009, sleep_ns=28.235, idac_sleep_na=2.0639, idac_awake_ua=21.557
+wakeup ff_hot_low: vref_code=0.65295, idac_awake=-3.5749e-05, sleep_edge=3.0058e-07, top_time=3.292e-07, vref_asleep=1.0789, idac_sleep=-1.9341e-07, edge=8.004e-07, quiet=8.2905e-07, vref_final=0.65295, vref_wait=0.65295, settle_ns=28.648, residual_mv=0, vref_code_mv=652.95, vref_gap_mv=1.078, sleep_ns=28.621, idac_sleep_na=193.41, idac_awake_ua=35.749
+wakeup ff_cold_high: vref_code=0.79807, idac_awake=-7.0197e-05, sleep_edge=3.004e-07, top_time=3.1899e-07, vref_asleep=1.3198, idac_sleep=-6.8717e-08, edge=8.0029e-07, quiet=8.1801e-07, vref_final=0.79808, vref_wait=0.79808, settle_ns=17.718, residual_mv=0.0038, vref_code_mv=798.07, vref_gap_mv=0.24, sleep_ns=18.592, idac_sleep_na=68.717, idac_awake_ua=70.197
+wakeup ss_passives_fast: vref_code=0.64923, idac_awake=-1.9096e-05, sleep_edge=3.0074e-07, top_time=3.3459e-07, vref_asleep=1.08, idac_sleep=-5.1455e-09, edge=8.0057e-07, quiet=8.488e-07, vref_final=0.64924, vref_wait=0.64924, settle_ns=48.235, residual_mv=0.0046, vref_code_mv=649.23, vref_gap_mv=0.033, sleep_ns=33.849, idac_sleep_na=5.1455, idac_awake_ua=19.096
+wakeup ff_passives_slow: vref_code=0.79807, idac_awake=-7.0197e-05, sleep_edge=3.004e-07, top_time=3.2109e-07, vref_asleep=1.3198, idac_sleep=-6.8717e-08, edge=8.0029e-07, quiet=8.1986e-07, vref_final=0.79808, vref_wait=0.79808, settle_ns=19.566, residual_mv=0.0038, vref_code_mv=798.07, vref_gap_mv=0.24, sleep_ns=20.683, idac_sleep_na=68.717, idac_awake_ua=70.197
+row wakeup_settle, met on the schematic: 48.2346 ns (at most 160) at ss_passives_fast; 5 values from 17.718 to 48.235
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_nand2b_1, sg13g2_dlhrq_1, limnand_trim_mux, limnand_dac and 2 more; runs in build/crossings/wakeup/spec
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time from EN rising at the wake-up to VREF within 2 mV of its code level, from VDD with the DAC asleep, through the trim mux at the fixed code, against the 8 cycles that the datasheet asks before the first read (transistors) | at most 160 | 48.235 | ns | ss_passives_fast | 17.718 | 48.235 | met on the schematic |
