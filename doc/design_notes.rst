@@ -608,7 +608,8 @@ the startup bench at ss_hot.
   one group back at a time in copies of the deck gave the core 0.36 uA of the rise, the
   SAE NMOS 0.20 uA, the drive NMOS 0.15 uA and the drive PMOS none. The larger core bought
   no sigma (attempt 9, 7.25 against 7.08 mV), so attempt 9 is taken, with the VDD rail
-  asleep at 3.45 uA. Putting the drive NMOS back as well (attempt 10) saves another
+  asleep at 3.45 uA. Its 200 seeds (``make offset-seeds``) give 4.21 and 6.66 mV at 0.5
+  and 0.75 VDD, with standard errors of 0.21 and 0.33 mV. Putting the drive NMOS back as well (attempt 10) saves another
   0.15 uA but leaves sigma 0.45 mV inside 9 mV, less than its standard error of 1 mV.
 - The kick raises a read-1 bitline and so adds to its margin. It reaches VREF as well
   (20.6 mV at tt, 29.9 mV at ff_hot for attempt 6, against 12.7 and -19.6 mV for

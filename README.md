@@ -148,21 +148,16 @@ bench at sf_cold.
 
 ### Crossings
 
-`make crossings` (once, outside CI, 8.9 min wall on 8 cores; the extracted array and
-precharge row in the leakage and read_short benches, the schematic elsewhere) runs the
-dac, startup, sense_range, offset (two samples), decoder, leakage and read_short benches at
-ss, 1.08 V, 0 C; ff, 1.08 V, 85 C; ff, 1.32 V, 0 C; ss MOS with bcs passives; and ff MOS
-with wcs passives. The record is crossings/record.md. Every row is met there except
-sense_range, which gives 16 errors at code 31 at ss, 1.08 V, 0 C (on signoff/pending). The
-short read of the whole macro reads without error at all five, with margins of 433 to
-534 mV. The offset runs in the record were redone after the offset bench's SAEB load was
-corrected (`make crossings CROSSING_BENCHES=offset`). The test_code bench of the trim mux was
-run at the five crossings once the mux was added (one run at a time, the same command as
-`make crossings CROSSING_BENCHES=test_code`); VREF settles within 24.5 to 52.2 ns, against
-160 ns. The startup bench's 10 ns ramp is not in the record yet. Run at the five crossings
-(`signoff sim crossings/limnand_crossings.toml startup --corner
-ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow --samples 0 -j 1`), VREF
-settles 7.8 to 24.9 ns after the ramp's end, the slowest at ss_cold, against 200 ns.
+`make crossings` runs, once and outside CI, the dac, startup, test_code, sense_range,
+offset (three samples), decoder, leakage, read_short and wakeup benches at ss, 1.08 V, 0 C;
+ff, 1.08 V, 85 C; ff, 1.32 V, 0 C; ss MOS with bcs passives; and ff MOS with wcs passives.
+The leakage and read_short benches simulate the extracted array and precharge row, the
+others the schematic. The record is crossings/record.md, from a run of commit 5c9baa8's design
+on 8 cores shared with other runs. Every row is met at all five. sense_range gives
+0 errors at code 31, at the highest usable code and 30 mV below code 31. The short read of
+the whole macro reads without error with margins of 432 to 536 mV. VREF settles 9.3 to
+29.4 ns after the end of a 10 ns supply ramp, within 17.7 to 48.2 ns of a wake-up and
+within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most.
 
 ### Run time
 

@@ -5,5 +5,5 @@ Seeds 1 to 40 are the seeds of the comparator_offset row in CI.
 
 | VREF / VDD | Samples | Failed | Mean (mV) | Sigma (mV) | Standard error of sigma (mV) | Sigma, seeds 1 to 40 (mV) | Lowest (mV) | Highest (mV) | Mean history (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 200 | none | -9.40 | 4.19 | 0.21 | 3.78 | -20.75 | 3.25 | -0.32 |
-| 0.75 | 200 | none | -47.89 | 6.56 | 0.33 | 7.07 | -65.25 | -28.75 | 0.12 |
+| 0.5 | 200 | none | -9.56 | 4.21 | 0.21 | 3.84 | -20.75 | 3.25 | -0.35 |
+| 0.75 | 200 | none | -48.42 | 6.66 | 0.33 | 7.25 | -66.25 | -29.25 | 0.20 |
