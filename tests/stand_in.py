@@ -38,6 +38,18 @@ R1 INM VSS 1e12
 """
 
 
+# The code buffers as wires and the precharge row as a pull-up on RBL0, for the decks of the
+# reference with its loads.
+REFERENCE_LOADS = """
+.subckt sg13g2_buf_1 X A VDD VSS
+R1 X A 1
+.ends
+.subckt limnand_precharge RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13
++ RBL14 RBL15 PRE_N VDD VSS
+R0 RBL0 VDD 10k
+.ends
+"""
+
 def run_bench(tmp_path, bench, dac, cut=None, paste=""):
     """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac and CUT made PASTE."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)

@@ -3,18 +3,11 @@ import re
 
 import pytest
 
-from stand_in import CELLS, ROOT, ngspice
+from stand_in import CELLS, REFERENCE_LOADS, ROOT, ngspice
 
 # The mux is ideal, the precharge row a pull-up, and the reference a first-order RC
 # towards VDD * (0.85 - 0.35 * code / 31), so every step's settling time is known.
-STAND_INS = """
-.subckt sg13g2_buf_1 X A VDD VSS
-R1 X A 1
-.ends
-.subckt limnand_precharge RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13
-+ RBL14 RBL15 PRE_N VDD VSS
-R0 RBL0 VDD 10k
-.ends
+STAND_INS = REFERENCE_LOADS + """
 .subckt limnand_trim_mux TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3
 + BIST_CODE4 TEST EN D0 D1 D2 D3 D4 VDD VSS
 B0 D0 VSS V = V(TEST) > 0.6 ? V(BIST_CODE0) : V(TRIM0)

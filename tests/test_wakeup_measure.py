@@ -3,26 +3,19 @@ import re
 
 import pytest
 
-from stand_in import CELLS, ROOT, ngspice
+from stand_in import CELLS, REFERENCE_LOADS, ROOT, ngspice
 
 # STAND-IN CELLS
 # The mux is ideal and gated by EN, the precharge row a pull-up, and the reference a
 # first-order RC towards VDD (1 - 0.15 EN - 0.35 code / 31), so with EN low and every bit
 # gated off VREF rests at VDD and every settling time is known. The DAC draws 12 nA
 # asleep and 40 uA awake.
-STAND_INS = """
-.subckt sg13g2_buf_1 X A VDD VSS
-R1 X A 1
-.ends
+STAND_INS = REFERENCE_LOADS + """
 .subckt sg13g2_nand2b_1 Y A_N B VDD VSS
 B1 Y VSS V = V(A_N) < 0.6 && V(B) > 0.6 ? 0 : V(VDD)
 .ends
 .subckt sg13g2_dlhrq_1 Q D GATE RESET_B VDD VSS
 R1 Q VSS 1e9
-.ends
-.subckt limnand_precharge RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13
-+ RBL14 RBL15 PRE_N VDD VSS
-R0 RBL0 VDD 10k
 .ends
 .subckt limnand_trim_mux TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIST_CODE0 BIST_CODE1 BIST_CODE2 BIST_CODE3
 + BIST_CODE4 TEST EN D0 D1 D2 D3 D4 VDD VSS

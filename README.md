@@ -31,36 +31,37 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 329d3d3 with
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 280cf77 with
 an empty HOME (`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
 signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The
 datasheet (doc/datasheet.rst) gives the figures of every row at every corner. The benches
 that hold the array (pattern, words, ripple, read_short, leakage) simulate the extracted
 netlists of the drawn array and precharge row inside the schematic periphery; signoff
 labels these rows "met on the schematic" because the periphery is not drawn. The other
-benches (offset, sense_range, dac, startup, decoder, test_code) hold no drawn cell and run
-on the schematic. The model bench simulates the extracted array in its read path and its
-transistor reference. Verdicts: SIGNOFF PASS for limnand (spec 33 of 33, faults 4 of 4)
-and SIGNOFF PASS for limnand_array.
+benches (offset, sense_range, dac, startup, decoder, test_code, wakeup) hold no drawn cell
+and run on the schematic. The model bench simulates the extracted array in its read path
+and its transistor reference. Verdicts: SIGNOFF OPEN for limnand (spec 39 of 40, faults
+4 of 4), with standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for
+limnand_array.
 
 | Row | Limit | Result | Netlist | Corner |
 |---|---|---|---|---|
 | function_tt, pattern errors | 0 bits | 0 | extracted array | tt |
 | function, pattern errors | 0 bits | 0 at every corner | extracted array | tt, ss_hot, ff_hot, sf_cold, fs_hot |
-| read_margin | 80 mV or more | 406.5 mV (tt 489.3, ss_hot 435.4, ff_hot 510.2, fs_hot 554.1) | extracted array | sf_cold |
-| read_access | 8 ns or less | 3.86 ns (tt 2.48, ff_hot 2.07, sf_cold 2.88, fs_hot 2.34) | extracted array | ss_hot |
-| comparator_offset, sigma of 40 samples | 12 mV or less | 6.55 mV at 0.5 VDD, 11.38 mV at 0.75 VDD | schematic | tt |
+| read_margin | 80 mV or more | 406.5 mV (tt 489.4, ss_hot 435.6, ff_hot 512.0, fs_hot 555.8) | extracted array | sf_cold |
+| read_access | 8 ns or less | 4.16 ns (tt 2.68, ff_hot 2.23, sf_cold 3.08, fs_hot 2.52) | extracted array | ss_hot |
+| comparator_offset, sigma of 40 samples | 12 mV or less | 3.84 mV at 0.5 VDD, 7.25 mV at 0.75 VDD | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
-| supply_current | 600 uA or less | 269.7 uA | extracted array | tt |
-| reference_startup | 1000 ns or less | 48.9 ns (47.8 to 48.9 over all corners) | schematic | ss_hot |
-| model_margin_error | 15 mV or less | 1.57 mV (tt 0.23, ss_hot 1.21, sf_cold 0.39, fs_hot 0.71) | model against extracted array | ff_hot |
+| supply_current | 600 uA or less | 337.7 uA | extracted array | tt |
+| reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners) | schematic | ss_hot |
+| model_margin_error | 15 mV or less | 1.78 mV (tt 0.78, ss_hot 0.81, sf_cold 0.23, fs_hot 1.46) | model against extracted array | ff_hot |
 | bist_bench, failing cases of 10 | 0 | 0 | logic | none |
 | bist_reset, unknown outputs | 0 | 0 | logic | none |
 | bist_slack_slow, bist_slack_fast | 0 ns or more | 0.466 ns, 0.196 ns | routed BIST | slow and fast Liberty, 5% derate |
 | bist_route, routing DRC and antenna violations | 0 | 0 | routed BIST | |
 | function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
-| bit_error_rate (stretch) | 1e-9 or less | 10^-355 at sf_cold (10^-493 to 10^-729 elsewhere); signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
+| bit_error_rate (stretch) | 1e-9 or less | 10^-1408 at sf_cold (10^-1465 to 10^-2259 elsewhere); signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
 
 The drawn cells (signoff/limnand_array.toml): DRC and LVS clean for both cells, with the
 kit's deck (density and antenna rules not run); array_leakage 450.9 nA at ff_hot on the
@@ -77,42 +78,44 @@ The project's own rows:
 |---|---|---|---|---|
 | decoder_select, cycles with a wrong wordline | 0 | 0 at every corner | schematic | all five |
 | decoder_select_tt, the same at one corner, aimed at by the decoder fault | 0 | 0 | schematic | tt |
-| latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.29 ns (up to 0.65) | schematic | ff_hot |
+| latch_release, wordline low to latches open or drivers released | 0 ns or more | 0.28 ns (up to 0.65) | schematic | ff_hot |
+| decision_slack, last comparator decision to SAEB falling, reads of 0 and 1 | 150 ps or more | 356 ps (tt 478, ss_hot 788, sf_cold 595, fs_hot 421) | extracted array | ff_hot |
 | words_distinct, 16 distinct words written and read, eight addresses a run | 0 bits | 0 | extracted array | tt |
 | read_short_errors, 8 mismatch samples of the whole macro | 0 bits | 0 in every sample | extracted array | tt |
-| read_short_margin, 8 mismatch samples | 80 mV or more | 487.1 mV (up to 490.7) | extracted array | tt |
+| read_short_margin, 8 mismatch samples | 80 mV or more | 487.8 mV (up to 491.7) | extracted array | tt |
 | offset_repeat, second bisection against the first | 0.5 mV or less | 0 in every sample | schematic | tt |
-| sense_range, 16 comparators on one VREF | 0 errors | 0 at every corner | schematic | all five |
-| sense_range_mismatch, 10 mismatch samples | 0 errors | 0 in every sample | schematic | tt |
+| sense_range, 16 comparators on one VREF at code 31, the highest usable code and 30 mV below code 31 | 0 errors | 0 at every corner | schematic | all five |
+| sense_range_mismatch, 10 mismatch samples a corner | 0 errors | 0 in every sample | schematic | tt, ss_hot, sf_cold |
 | dac_top_gap, VDD - VREF at code 0 | 150 mV or more | 170.4 mV (up to 265.3) | schematic | sf_cold |
 | dac_step, largest step with VREF at or below VDD - 120 mV | 30 mV or less | 25.3 mV | schematic | fs_hot |
 | dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | schematic | all five |
-| reference_tau | 15 ns or less | 13.8 ns | schematic | ss_hot |
-| reference_startup_fast, VREF within 2 mV after the end of a 10 ns supply ramp | 200 ns or less | 26.6 ns (11.2 to 18.0 elsewhere) | schematic | ss_hot |
+| reference_tau | 15 ns or less | 14.6 ns | schematic | ss_hot |
+| reference_startup_fast, VREF within 2 mV after the end of a 10 ns supply ramp | 200 ns or less | 31.5 ns (13.1 to 20.6 elsewhere) | schematic | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
-| test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 58.8 ns (29.9 to 37.2 elsewhere) | schematic | ss_hot |
+| test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 62.6 ns (32.1 to 40.0 elsewhere) | schematic | ss_hot |
 | model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
 | model_bist_1v0_cold | 0 | 0 (window 0 to 24, code 12) | model, logic | ss_hot, 1.0 V, 0 C |
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
 
-Two of these rows come from runs made after that CI run. On the 1 us ramp of
-reference_startup, VREF follows VDD through the decoupling split and the figure measures
-the ramp. The startup bench therefore has a second case that ramps the supply in 10 ns and
-times VREF from the ramp's end (reference_startup_fast, from `signoff sim
-signoff/limnand.toml startup --corner tt --samples 0 -j 1` and the same at each of the
-other four corners). words_distinct now writes and reads eight addresses a run from preset
-storage, and `signoff sim signoff/limnand.toml words --corner tt --samples 0 -j 1` gives 0
-errors in both halves.
+On the 1 us ramp of reference_startup VREF follows VDD through the decoupling split, so
+that figure measures the ramp. reference_startup_fast ramps the supply in 10 ns and times
+VREF from the ramp's end. words_distinct writes and reads eight addresses a run, starting
+from preset storage.
 
 The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant: a
-read-1 RBL rises by 41.4 mV at tt and by 21.6 to 62.4 mV over the corners (62.4 at ff_hot),
-and VREF moves by -19.9 to +16.2 mV. The plan allowed 20 mV on the bitline; every margin
-is still above 400 mV, and the kick is on signoff/pending.
+read-1 RBL rises by 57.2 mV at tt and by 43.5 to 85.9 mV over the corners (85.9 at
+ff_hot), and VREF moves by 17.4 to 30.1 mV. The plan allowed 20 mV on the bitline. The
+comparator that meets the plan's offset raised the kick from 41.2 and 62.0 mV, and a read
+now costs 8.10 pJ at tt against 6.47 pJ. Every margin is still above 400 mV, and the kick
+is on signoff/pending.
 
 The offset bench also bisects after a read-1: the comparator's history term has a mean of
-0.04 and 0.55 mV, and at most 0.5 and 1.0 mV, over the 40 samples at 0.5 and 0.75 VDD. Offset sigma
-stays above the plan's 9 mV after three recorded sizing attempts (doc/design_notes.rst,
-section Comparator offset), and that is on signoff/pending.
+-0.35 and 0.24 mV over the 40 samples at 0.5 and 0.75 VDD. Offset sigma is inside the
+plan's 9 mV at both common modes. `make offset-seeds` gives 4.21 and 6.66 mV over 200
+seeds (standard errors 0.21 and 0.33 mV, record sense/offset_seeds.md), with mean offsets
+of -9.6 and -48.4 mV, both towards reading a 1, which is the kick on the bench's 20 kOhm
+bitline. `make sense-sweep` gives 0 errors at every code at the five corners
+(sense/sweep.md).
 
 Five faults are planted in copies of the design: a comparator whose INP half has SAE and
 INP swapped on its NMOS stack (fails sense_range), a decoder whose high predecode takes A0
@@ -124,27 +127,24 @@ catches all five.
 
 ### Sleep
 
-The sleep rows are not yet in a CI run. Their figures come from `signoff sim
-signoff/limnand.toml BENCH --corner C --samples 0 -j 2` on this design, with the standby
-and wakeup benches at all five corners and wakeup_read at ss_hot and sf_cold:
-
 | Row | Limit | Result | Netlist | Corner |
 |---|---|---|---|---|
-| standby_current_vdd, VDD rail with SLEEP high and the clock stopped | 3 uA or less | 3.032 uA, missed (0.030 to 0.818 uA elsewhere) | extracted array | ff_hot |
+| standby_current_vdd, VDD rail with SLEEP high and the clock stopped | 3 uA or less | 3.45 uA, missed (0.036 to 1.03 uA elsewhere) | extracted array | ff_hot |
 | standby_current_vdda | 3 uA or less | 0.233 uA | extracted array | ff_hot |
-| wakeup_settle, EN rising to VREF within 2 mV, from VDD | 160 ns or less | 50.6 ns (21.2 to 31.7 elsewhere) | schematic | ss_hot |
-| wakeup_read_errors, reads 8 cycles after SLEEP falls | 0 bits | 0 (margin 435.9 and 408.4 mV) | extracted array | ss_hot, sf_cold |
+| wakeup_settle, EN rising to VREF within 2 mV, from VDD | 160 ns or less | 53.8 ns (22.7 to 33.7 elsewhere) | schematic | ss_hot |
+| wakeup_read_errors, reads 8 cycles after SLEEP falls | 0 bits | 0 | extracted array | ss_hot, sf_cold |
 | wakeup_asleep_ignored, DOUT changes and wordline or SAE rises while asleep | 0 | 0 | extracted array | ss_hot, sf_cold |
 
 The standby bench stores 0 in every cell, the array's worst pattern at ff_hot. There the
-VDD rail splits into the comparators (849 nA), control (713 nA), decoder (387 nA), DOUT
-buffers with their dummies (291 nA), DAC (246 nA), the array's bitlines (218 nA), sense
-timer (129 nA), precharge row (103 nA), trim mux (66 nA) and write drivers (31 nA). The
-row misses by 32 nA and is on signoff/pending. The same deck with the ripple bench's words
-stored gives 2.996 uA. With SLEEP low and the clock stopped the VDD rail draws 60.1 uA at
-ff_hot and 39.1 uA at tt, nearly all of it the DAC's. A copy of the control whose REN
-and WEN latches ignore EN gives 16 read errors and 19 events asleep in the wakeup_read
-bench at sf_cold.
+VDD rail splits into the comparators (1.19 uA), control (0.71 uA), the array's bitlines
+(0.45 uA), decoder (0.39 uA), DOUT buffers with their twins (0.29 uA), DAC (0.28 uA), sense
+timer, precharge row, trim mux and write drivers (`signoff sim signoff/limnand.toml
+standby --corner ff_hot --samples 0`). The row misses by 0.45 uA and is on
+signoff/pending. The comparators leaked 0.85 uA before they were enlarged for offset (Design
+notes, section Self-timed sense window). With SLEEP low and the clock stopped the VDD rail
+draws 60.5 uA at ff_hot and 39.2 uA at tt, nearly all of it the DAC's. A copy of the
+control whose REN and WEN latches ignore EN gives 16 read errors and 19 events asleep in
+the wakeup_read bench at sf_cold.
 
 ### Crossings
 
@@ -161,54 +161,44 @@ within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most.
 
 ### Run time
 
-Elapsed time of each run in the CI run above, from the creation of its log to its last
+Elapsed time of each run in the CI run above, from the writing of its deck to its last
 write (one thread a run; the two configurations ran side by side on 8 cores, so a run may
 have waited for a core, and these are upper bounds of its CPU time):
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
-| limnand | pattern | 6 (five corners and the stretch row) | 6.3 to 7.6 min | 43.8 min |
-| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 5.4 to 8.0 min | 40.9 min |
-| limnand | offset | 80 (40 samples at two common modes) | 11 to 34 s | 21.4 min |
-| limnand | ripple | 8 phases at ss_hot | 2.0 to 2.1 min | 16.2 min |
-| limnand | decoder | 5 | 3.0 to 3.5 min | 16.0 min |
-| limnand | read_short | 8 mismatch samples | 1.6 to 1.9 min | 14.0 min |
-| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 5.9 and 6.2 min | 12.1 min |
-| limnand | dac | 5 | 59 to 63 s | 5.1 min |
-| limnand | sense_range | 15 (five corners, 10 mismatch samples) | 18 to 21 s | 4.8 min |
-| limnand | startup | 5 | 48 to 56 s | 4.4 min |
-| limnand | startup, 10 ns ramp, inside each startup run | 5 | 8.4 s | 0.7 min |
-| limnand | test_code | 5 | 43 to 47 s | 3.7 min |
-| limnand | standby | 5 | 71 to 87 s | 6.4 min |
-| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.0 to 2.1 min | 4.1 min |
-| limnand | wakeup | 5 | 22 to 27 s | 2.2 min |
-| limnand | leakage, leakage_load | 1 each | 2.4, 1.8 min | 4.2 min |
-| limnand | bist_flow | 1 | 1.4 min | 1.4 min |
-| limnand | model_dac | 1 | 24 s | 0.4 min |
+| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 7.3 to 8.2 min | 47.0 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 7.4 to 8.1 min | 46.7 min |
+| limnand | offset | 80 (40 samples at two common modes) | 12 to 26 s | 20.4 min |
+| limnand | read_short | 8 mismatch samples | 2.2 to 3.1 min | 20.1 min |
+| limnand | sense_range | 35 (five corners, 10 mismatch samples at tt, ss_hot and sf_cold) | 29 to 38 s | 19.9 min |
+| limnand | ripple | 8 phases at ss_hot | 2.2 to 2.5 min | 18.6 min |
+| limnand | decoder | 5 | 3.3 to 3.6 min | 17.2 min |
+| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 6.0 min | 12.0 min |
+| limnand | standby | 5 | 76 to 99 s | 7.2 min |
+| limnand | dac | 5 | 65 to 70 s | 5.6 min |
+| limnand | startup, with the 10 ns ramp | 5 | 61 to 67 s | 5.2 min |
+| limnand | test_code | 5 | 51 to 56 s | 4.5 min |
+| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.1 min | 4.2 min |
+| limnand | wakeup | 5 | 25 to 29 s | 2.2 min |
+| limnand | leakage, leakage_load | 1 each | 1.9, 2.3 min | 4.2 min |
+| limnand | bist_flow | 1 | 1.5 min | 1.5 min |
+| limnand | model_dac | 1 | 36 s | 0.6 min |
 | limnand | bist, bist_reset | 1 each | 1 s or less | |
-| limnand | four faults | 1 to 5 each | | 3.1 min of wall time |
-| limnand_array | precharge_time | 4 | 1.4 to 1.9 min | 6.2 min |
-| limnand_array | leakage | 1 | 3.8 min | 3.8 min |
+| limnand | four faults | 1 to 5 each | | 3.3 min of wall time |
+| limnand_array | precharge_time | 4 | 1.0 to 1.5 min | 5.2 min |
+| limnand_array | leakage | 1 | 2.7 min | 2.7 min |
 
-The words and fast-ramp rows were timed after that CI run, one run at a time, with other
-simulations sharing the machine. The words runs come from `signoff sim
-signoff/limnand.toml words --corner tt --samples 0 -j 1` (728 CPU-s for both halves). The
-same command on the former bench, one run of 16 writes and 16 reads after an operating
-point, took 12.5 min and 751 CPU-s there, against 10.9 min in CI. Presetting the storage
-alone gave 11.8 min and 710 CPU-s. The operating point costs only seconds and the time goes
-into the 32 cycles, so the split into two halves shortens the longest run but not the CPU
-time. The fast ramp's time is the difference between the tt startup deck run by hand with
-and without it (48.7 and 40.3 s). With it, the startup runs took 47 to 71 s.
-
-CI's wall time was 31 min 6 s (188 CPU-min of user time) on the developer machine with 8
-cores, 1 min past the aim of 30 min; this is on signoff/pending. The limnand sign-off took
-1647 s for its rows and 184 s for its faults. An earlier CI run of commit 4ebd2b4, in which
-the DAC fault reran a whole model run, took 34 min 58 s and gave the same figures, and a
-later one of commit 98d350f took 33 min 16 s (200 CPU-min; rows 1730 s, faults 235 s), again
-with the same figures, so the wall time varies by about 2 min from run to run. The
-pattern and model benches are above the 5 and 6 CPU-min a run that the plan budgets.
-The standby, wakeup_read and wakeup rows were timed in `signoff sim` runs two at a time,
-not in that CI run. Together the three add about 13 CPU-min.
+CI's wall time was 38 min 20 s (243 CPU-min of user time) on the developer machine with
+8 cores, past both the 33 min allowed for the sense path and sleep work and the aim of
+30 min; this is on signoff/pending. The limnand sign-off took 2072 s for its rows and
+195 s for its faults. Against the CI run of commit 329d3d3 (31 min 6 s, 188 CPU-min) the
+floor case and the mismatch of sense_range at two more corners added 15 CPU-min, the
+standby, wakeup and wakeup_read benches 14 CPU-min, and the larger comparator and the
+preset storage of the short read about 12 CPU-min across pattern, model and read_short. The
+words bench from preset storage took as long as before, because its time goes into its
+32 cycles, not its operating point, so it now runs as two halves. The model bench's runs
+are the last to start and set the end of the run.
 
 ## Layout
 
