@@ -124,44 +124,44 @@ before (pattern bench, reads back to back, code 15).
      - fs_hot
      - ss, 1.0 V, 0 C
    * - CLK to DOUT, worst bit (ns)
-     - 2.95
-     - 4.61
-     - 2.41
-     - 3.49
-     - 2.75
-     - 5.19
+     - 3.15
+     - 4.91
+     - 2.57
+     - 3.69
+     - 2.93
+     - 5.54
    * - Read wordline to DOUT, read_access (ns)
-     - 2.48
-     - 3.86
-     - 2.07
-     - 2.88
-     - 2.34
-     - 4.24
+     - 2.68
+     - 4.16
+     - 2.23
+     - 3.08
+     - 2.52
+     - 4.59
 
 Inputs are latched at the rising edge of CLK. Every bench changes ADDR, DIN, REN, WEN and
 the code pins 1 ns after the rising edge, so the macro is shown to work with 1 ns of hold
 and 19 ns of setup. Setup and hold have not been characterised below those values.
 
 After TRIM, TEST or BIST_CODE changes, the first access must wait 8 idle cycles (160 ns)
-so that VREF settles. The worst settling to within 2 mV is 58.8 ns at ss_hot (29.9 to 37.2 ns at the other corners), for a step of the
+so that VREF settles. The worst settling to within 2 mV is 62.6 ns at ss_hot (32.1 to 40.0 ns at the other corners), for a step of the
 whole code range or a TEST change through the trim mux with 16 comparators and the
 precharge row on VREF (row test_code_settle, run A). VREF returns to the TRIM code with a
-time constant of at most 13.8 ns at ss_hot when TEST falls (row reference_tau, run A).
+time constant of at most 14.6 ns at ss_hot when TEST falls (row reference_tau, run A).
 
-At power-up VREF comes within 2 mV of its level at most 26.6 ns after the end of a 10 ns
-supply ramp, at ss_hot (row reference_startup_fast, run D). On a 1 us ramp it follows VDD
-through the decoupling split and settles 47.8 to 48.9 ns after VDD passes 95% (row
+At power-up VREF comes within 2 mV of its level at most 31.5 ns after the end of a 10 ns
+supply ramp, at ss_hot (row reference_startup_fast, run A). On a 1 us ramp it follows VDD
+through the decoupling split and settles 48.2 to 49.5 ns after VDD passes 95% (row
 reference_startup, run A).
 
 After SLEEP falls, the first read must also wait 8 cycles (160 ns). Writes may come at
 once, because they do not use VREF. A read issued earlier may return wrong data but
 disturbs no cell. SLEEP is taken by the same latch as REN and WEN, which is transparent
 while the clock is low, so with the clock stopped low a change of SLEEP acts at once. From
-EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 50.6 ns at
-ss_hot (row wakeup_settle, run F). Reads of the checkerboard and its inverse 8 cycles
-after SLEEP falls give 0 errors at ss_hot and sf_cold, with margins of 435.9 and 408.4 mV,
-and a read and a write issued while asleep leave DOUT and the array unchanged (rows
-wakeup_read_errors and wakeup_asleep_ignored, run G).
+EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 53.8 ns at
+ss_hot (row wakeup_settle, run A). Reads of the checkerboard and its inverse 8 cycles
+after SLEEP falls give 0 errors at ss_hot and sf_cold, and a read and a write issued
+while asleep leave DOUT and the array unchanged (rows wakeup_read_errors and
+wakeup_asleep_ignored, run A).
 
 Figures at every corner
 -----------------------
@@ -171,9 +171,7 @@ Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 
 1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
 precharge row from their extracted netlists (capacitance only) inside the schematic
 periphery. Every figure in this section comes from run A, except the array leakage at tt,
-ss_hot, sf_cold and fs_hot, which comes from run B, the start-up on the 10 ns ramp, which
-comes from run D, and the standby and wake-up figures, which come from runs E to G. The
-runs are listed at the end.
+ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -194,32 +192,32 @@ runs are listed at the end.
      - 0
      - 0, extracted
    * - Read margin (mV)
-     - 489.3
-     - 435.4
-     - 510.2
+     - 489.4
+     - 435.6
+     - 512.0
      - 406.5
-     - 554.1
+     - 555.8
      - 80 or more, extracted
    * - Read access (ns)
-     - 2.48
-     - 3.86
-     - 2.07
-     - 2.88
-     - 2.34
+     - 2.68
+     - 4.16
+     - 2.23
+     - 3.08
+     - 2.52
      - 8 or less, extracted
    * - Supply current, continuous read (uA)
-     - 269.7
-     - 211.2
-     - 342.3
-     - 224.3
-     - 315.4
+     - 337.7
+     - 267.9
+     - 435.3
+     - 281.1
+     - 399.7
      - 600 or less at tt, extracted
    * - Kick on a read-1 RBL at the sense instant (mV)
-     - 41.4
-     - 33.5
-     - 62.4
-     - 29.7
      - 57.2
+     - 47.5
+     - 85.9
+     - 43.5
+     - 77.5
      - printed, extracted
    * - Array leakage (nA)
      - 7.8
@@ -250,40 +248,40 @@ runs are listed at the end.
      - 25.3
      - 30 or less, schematic
    * - Reference start-up on a 1 us ramp, from 95% of VDD (ns)
-     - 48.4
+     - 48.7
+     - 49.5
      - 48.9
-     - 48.6
-     - 47.8
-     - 48.8
+     - 48.2
+     - 49.1
      - 1000 or less, schematic
    * - Reference start-up on a 10 ns ramp, from its end (ns)
-     - 13.2
-     - 26.6
-     - 11.2
-     - 18.0
-     - 12.6
-     - 200 or less, schematic (run D)
+     - 15.8
+     - 31.5
+     - 13.1
+     - 20.6
+     - 15.2
+     - 200 or less, schematic
    * - VREF time constant (ns)
-     - 7.8
-     - 13.8
-     - 5.8
-     - 8.5
-     - 7.4
+     - 8.2
+     - 14.6
+     - 6.1
+     - 9.0
+     - 7.9
      - 15 or less, schematic
    * - Code-step settling through the mux (ns)
-     - 35.3
-     - 58.8
-     - 29.9
-     - 36.2
-     - 37.2
+     - 37.8
+     - 62.6
+     - 32.1
+     - 38.6
+     - 40.0
      - 160 or less, schematic
    * - Wake-up, EN rising to VREF within 2 mV (ns)
-     - 26.9
-     - 50.6
-     - 21.2
-     - 31.7
-     - 25.7
-     - 160 or less, schematic (run F)
+     - 28.7
+     - 53.8
+     - 22.7
+     - 33.7
+     - 27.5
+     - 160 or less, schematic
    * - sense_range errors
      - 0
      - 0
@@ -299,39 +297,39 @@ runs are listed at the end.
      - 0
      - 0, schematic
    * - Latch release after wordline fall (ns)
-     - 0.42
+     - 0.41
      - 0.65
-     - 0.29
+     - 0.28
      - 0.50
      - 0.36
      - 0 or more, schematic
    * - Model margin (mV)
-     - 489.6
-     - 435.7
-     - 508.6
-     - 407.3
-     - 553.1
+     - 490.1
+     - 435.9
+     - 511.5
+     - 407.7
+     - 555.3
      - model
    * - Transistor reference margin (mV)
-     - 489.8
-     - 436.9
-     - 510.2
-     - 407.7
-     - 553.9
+     - 490.8
+     - 436.7
+     - 513.3
+     - 407.9
+     - 556.8
      - extracted
    * - Model against transistors (mV)
+     - 0.78
+     - 0.81
+     - 1.78
      - 0.23
-     - 1.21
-     - 1.57
-     - 0.39
-     - 0.71
+     - 1.46
      - 15 or less, model
    * - log10 of the bit-error rate at code 15
-     - -602
-     - -502
-     - -493
-     - -355
-     - -729
+     - -1954
+     - -1869
+     - -1465
+     - -1408
+     - -2259
      - -9 or less (stretch), model
    * - BIST results against the model's window
      - 0
@@ -341,9 +339,14 @@ runs are listed at the end.
      - 0
      - 0, model and logic
 
-At tt the comparator's offset sigma is 6.55 mV with VREF at 0.5 VDD and 11.38 mV at 0.75
-VDD (40 fixed-seed samples, schematic, limit 12 mV). Under the same mismatch of the whole
-macro, 8 samples of the short read give 0 errors and a margin of 487.1 to 490.7 mV. Ripple
+At tt the comparator's offset sigma is 3.84 mV with VREF at 0.5 VDD and 7.25 mV at 0.75
+VDD (40 fixed-seed samples, schematic, limit 12 mV), and 4.21 and 6.66 mV over 200 seeds
+(``make offset-seeds``). The last comparator decides at least 356 ps before SAEB falls, at
+ff_hot (row decision_slack, run A, 478 to 788 ps elsewhere). sense_range gives 0 errors at
+code 31, at the highest usable code and 30 mV below code 31 at every corner, and in 10
+mismatch samples at tt, ss_hot and sf_cold; ``make sense-sweep`` gives 0 errors at every
+code at the five corners. Under the same mismatch of the whole macro, 8 samples of the short
+read give 0 errors and a margin of 487.8 to 491.7 mV. Ripple
 of 60 mV peak to peak at 25 MHz gives 0 errors at 8 phases at ss_hot. At ss, 1.0 V and 0 C
 the read pattern gives 0 errors with a margin of 398.7 mV (stretch row).
 
@@ -365,17 +368,17 @@ bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle a
      - sf_cold
      - fs_hot
    * - Energy per read, back to back (pJ)
-     - 6.47
-     - 4.56
-     - 9.04
-     - 4.84
-     - 8.33
+     - 8.10
+     - 5.79
+     - 11.49
+     - 6.07
+     - 10.55
    * - Energy per write (pJ)
-     - 3.12
-     - 2.12
-     - 4.38
-     - 2.40
-     - 3.92
+     - 3.14
+     - 2.14
+     - 4.42
+     - 2.42
+     - 3.95
    * - Array leakage, standby (nA)
      - 7.8
      - 4.8
@@ -391,25 +394,25 @@ bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle a
 
 Standby currents are taken with the clock stopped low, every cell at 0 (the array's
 worst pattern at ff_hot) and the inputs low, after the currents have settled (standby
-bench, run E). With SLEEP high the DAC is off. With SLEEP low it draws its static current
+bench, run A). With SLEEP high the DAC is off. With SLEEP low it draws its static current
 at code 15, which is nearly all of the VDD rail.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
-   * - Standby, clock stopped (run E)
+   * - Standby, clock stopped (run A)
      - tt
      - ss_hot
      - ff_hot
      - sf_cold
      - fs_hot
    * - VDD, SLEEP high (nA)
-     - 82.5
-     - 55.1
-     - 3032
-     - 30.5
-     - 817.6
+     - 108.7
+     - 64.5
+     - 3450
+     - 35.8
+     - 1030
    * - VDDA, SLEEP high (nA)
      - 5.9
      - 3.1
@@ -417,11 +420,11 @@ at code 15, which is nearly all of the VDD rail.
      - 1.7
      - 76.2
    * - VDD, SLEEP low (uA)
-     - 39.13
-     - 19.15
-     - 60.14
-     - 29.48
-     - 46.97
+     - 39.15
+     - 19.16
+     - 60.53
+     - 29.49
+     - 47.16
    * - VDDA, SLEEP low (nA)
      - 5.9
      - 3.1
@@ -429,18 +432,19 @@ at code 15, which is nearly all of the VDD rail.
      - 1.7
      - 76.2
 
-The specification allows 3 uA on each rail at ff_hot. VDDA meets it, and VDD misses it
-by 32 nA, which is on signoff/pending. At ff_hot the VDD rail asleep is shared by the
-comparators (849 nA), control (713 nA), decoder (387 nA), DOUT buffers with their dummies
-(291 nA), DAC (246 nA), the array's bitlines (218 nA), sense timer (129 nA), precharge row
-(103 nA), trim mux (66 nA) and write drivers (31 nA). VDDA carries only the array cells.
+The plan allows 3 uA on each rail at ff_hot. VDDA meets it, and VDD misses it by 0.45 uA,
+which is on signoff/pending. At ff_hot the VDD rail asleep is shared by the comparators
+(1.19 uA), control (0.71 uA), the array's bitlines (0.45 uA), decoder (0.39 uA), DOUT
+buffers with their twins (0.29 uA), DAC (0.28 uA), sense timer, precharge row, trim mux
+and write drivers (standby bench at ff_hot, signoff sim). VDDA carries only the array
+cells.
 
 The kit's RM_IHPSG13_1P_256x8 gives a Leakage Power of 24.75 nW at 1.20 V and 25 C,
 163.3 nW at 1.08 V and 125 C and 58.70 nW at 1.32 V and -55 C (datasheet of
 RM_IHPSG13_1P_256x8_c3_bm_bist in the kit, section Power Characteristics), which is 20.6,
 151 and 44.5 nA. Its corners do not share temperatures with Limnand's, and its figure
-covers both of its supplies. Limnand asleep at tt draws 88.4 nA on both rails, about four
-times the kit macro for an eighth of its bits.
+covers both of its supplies. Limnand asleep at tt draws 114.6 nA on both rails, about
+five times the kit macro for an eighth of its bits.
 
 Read-error model
 ----------------
@@ -472,38 +476,37 @@ A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. 
      - fs_hot
      - ss, 1.0 V, 0 C
    * - Offset sigma at 0.5 / 0.75 VDD (mV), 16 seeds
-     - 6.27 / 10.94
-     - 6.58 / 9.88
-     - 6.85 / 11.55
-     - 7.82 / 9.62
-     - 6.30 / 11.87
-     - no trip point / 9.78
+     - 2.94 / 6.56
+     - 2.75 / 5.86
+     - 3.02 / 7.19
+     - 2.85 / 5.67
+     - 2.94 / 7.35
+     - 3.01 / 5.59
    * - Noise sigma, estimate (mV)
-     - 0.34
-     - 0.38
-     - 0.41
-     - 0.30
-     - 0.41
-     - 0.29
+     - 0.19
+     - 0.21
+     - 0.24
+     - 0.17
+     - 0.23
+     - 0.16
    * - Passing codes
      - 0 to 31
      - 0 to 31
      - 0 to 31
      - 0 to 31
      - 0 to 31
-     - 0 to 24
+     - 0 to 31
    * - BIST code returned
      - 15
      - 15
      - 15
      - 15
      - 15
-     - 12
+     - 15
 
-At sf_cold one of the 16 seeds has no trip point at 0.5 VDD and is left out of that
-sigma, so the error rate of the codes near 31 is optimistic there. At ss, 1.0 V and 0 C the
-nominal comparator first resolves at 0.508 VDD, and the model fails every code below that
-level (codes 25 to 31). Both are listed as open on signoff/pending.
+Every seed has a trip point at both common modes at every corner, and at ss, 1.0 V and
+0 C every code passes. The model would still leave out of its sigma a seed without a trip
+point, which is listed as open on signoff/pending.
 
 Trim and BIST
 -------------
@@ -632,7 +635,7 @@ Runs
      - Command
      - Corners
    * - A
-     - ``.ci/run`` on a clean clone of commit 329d3d3, which calls ``make test``: ``signoff run signoff/limnand.toml`` and ``signoff run signoff/limnand_array.toml``. Plots: ``make datasheet-plots RUN=build/signoff/limnand``
+     - ``.ci/run`` on a clean clone of commit 280cf77, which calls ``make test``: ``signoff run signoff/limnand.toml`` and ``signoff run signoff/limnand_array.toml``. Plots: ``make datasheet-plots RUN=build/signoff/limnand``
      - tt, ss_hot, ff_hot, sf_cold, fs_hot, and ss_hot at 1.0 V, 0 C
    * - B
      - ``signoff sim signoff/limnand.toml leakage --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0``
@@ -640,15 +643,3 @@ Runs
    * - C
      - ``make trim JOBS=3`` (record trim/record.csv)
      - tt
-   * - D
-     - ``signoff sim signoff/limnand.toml startup --corner C --samples 0 -j 1``, one corner at a time
-     - the five corners
-   * - E
-     - ``signoff sim signoff/limnand.toml standby --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2``
-     - the five corners
-   * - F
-     - ``signoff sim signoff/limnand.toml wakeup --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2``
-     - the five corners
-   * - G
-     - ``signoff sim signoff/limnand.toml wakeup_read --corner ss_hot,sf_cold --samples 0 -j 2``
-     - ss_hot, sf_cold

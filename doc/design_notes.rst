@@ -565,14 +565,15 @@ the startup bench at ss_hot.
      - not run
      - not run
      - not run
-   * - 9: as 6, core back at 1.5/0.25
+   * - 9: as 6, core back at 1.5/0.25 (CI run of commit 280cf77, crossings record)
      - 3.84 / 7.25
      - -9.5 / -48.1
-     - in the README's CI run
-     - in the README's CI run
-     - in the README's CI run
-     - in the README's CI run
-     - in the README's CI run
+     - 57.2 / 85.9
+     - 8.10 / 11.49
+     - 478 / 356 / 788
+     - 0 errors at every corner and crossing, and in 10 mismatch samples at tt, ss_hot and
+       sf_cold
+     - 14.6
    * - 10: as 9, drive NMOS back at 2.0/0.5 (screening)
      - not run / 8.55
      - not run / -46.7

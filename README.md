@@ -94,7 +94,7 @@ The project's own rows:
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
 | test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 62.6 ns (32.1 to 40.0 elsewhere) | schematic | ss_hot |
 | model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
-| model_bist_1v0_cold | 0 | 0 (window 0 to 24, code 12) | model, logic | ss_hot, 1.0 V, 0 C |
+| model_bist_1v0_cold | 0 | 0 (window 0 to 31, code 15) | model, logic | ss_hot, 1.0 V, 0 C |
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
 
 On the 1 us ramp of reference_startup VREF follows VDD through the decoupling split, so
@@ -308,7 +308,9 @@ therefore clipped at both ends and code_mid = 15 is set by the DAC's range, not 
 edge. The margin is 227 mV at code 0, where VREF sits about 220 mV below VDD, and peaks at
 600 mV at code 27. This is a
 property of the design: the plan expected a read-1 edge near code 0, but the DAC's top gap
-came out at about 220 mV rather than 150 mV. Every bench uses code 15.
+came out at about 220 mV rather than 150 mV. Every bench uses code 15. The sweep was made
+before the self-timed sense window and the present comparator sizes, and has not been
+run again since.
 
 ### Trim mux, BIST and read-error model
 
