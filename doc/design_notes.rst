@@ -95,8 +95,9 @@ Sense comparator
        - 4.90 / 12.53
        - 0
 
-  Every longer window misses the specification's 12 mV, so control keeps one dlygate4sd3
-  and the ss_cold case stays on signoff/pending.
+  Every longer window misses the specification's 12 mV, so control kept one dlygate4sd3
+  and the ss_cold case went on signoff/pending. The sense timer has since replaced the
+  fixed window (section Self-timed sense window).
 - In an ngspice control section ``let x = a > b`` is taken as output redirection, so no
   decision was compared and the bench reported 64 errors. Comparisons use ``gt`` and
   ``lt``.
@@ -480,8 +481,9 @@ Slow-corner band at low common mode
   would reach it.
 - The crossings then showed the band reaching code 31 at ss, 1.08 V and 0 C (16 errors in
   sense_range). A longer SAE to SAEB window removes it there but raises sigma at 0.75 VDD
-  past 12 mV (section Sense comparator), so the window stays and the case is on
-  signoff/pending.
+  past 12 mV (section Sense comparator), so the window stayed and the case went on
+  signoff/pending. The self-timed window removed the band at every corner and crossing,
+  and sense_range now holds VREF(31) - 30 mV (section Self-timed sense window).
 
 Self-timed sense window
 ~~~~~~~~~~~~~~~~~~~~~~~

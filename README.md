@@ -14,7 +14,7 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
               +-----+-----+            |           |
               +-----v------+    EN     |    +------v----------------------+
               | NAND DAC   |<----------+----| control + input latches     |
-              | 5 b + unit |                | PRE_N SAE SAEB WE WDE EN    |
+              | 5 b + unit |                | PRE_N SAEI WE WDE EN        |
               +-----+------+                +---+-----------+-------------+
                     | VREF                      |           |
   +-----------------|---------------------------|--+    +---v----------+
@@ -24,7 +24,8 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
   +-------+-----------------+-------------------+  |    +--------------+
           | WBL/WBLB        | RBL[15:0]            |
   +-------v-------+   +-----v-----------------+    |
-  | write drivers |   | NAND comparators x16  |<---+ SAE, SAEB, VREF
+  | write drivers |   | NAND comparators x16  |<---+ SAE, SAEB from the sense timer
+  |               |   |                       |      (replica race on VREF), VREF
   +---------------+   +-----+-----------------+
                             | SAQ[15:0] -> sg13g2_buf_2 -> DOUT[15:0]
 ```
