@@ -4,7 +4,7 @@
 * (drive_p for a 1, drive_m for a 0) rises through half VDD. The slack of a read is from
 * the last such decision to SAEB falling through half VDD, taken apart for the bits that
 * read 1 and those that read 0. A winner that rises only because SAEB fell gives a
-* negative slack.
+* negative slack, and a winner that rises before SAE gives no figures.
 let half = 0.5*vecmax(v(vdd))
 let present = (length(v(xm.sae)) gt 0) + (length(v(xm.saeb)) gt 0)
 let b = 0
@@ -39,7 +39,7 @@ while r < length(reads)
     else
       meas tran tdecide when v(xm.xsa{$bit}.drive_m)=$&half rise=1 from=$&rise
     end
-    if tdecide lt rise
+    if tdecide lt tsense
       let missing = 1
     end
     if want & (tdecide gt last_one)

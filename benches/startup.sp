@@ -44,6 +44,8 @@ VSAE sae_src 0 0
 XSAEBUF sae sae_src vdd 0 sg13g2_buf_2
 XSAEBBUF saeb vdd vdd 0 sg13g2_buf_2
 CROUTE vref 0 5.6f
+* The sense timer's replica input, in reset with the comparators.
+XTIMER sae_src vref sae_timer saeb_timer vdd 0 limnand_sense_timer
 XCMP0 vdd vref sae saeb q0 qb0 vdd 0 limnand_comparator
 XCMP1 vdd vref sae saeb q1 qb1 vdd 0 limnand_comparator
 XCMP2 vdd vref sae saeb q2 qb2 vdd 0 limnand_comparator

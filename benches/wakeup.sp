@@ -60,6 +60,8 @@ XPREBUF pre_n pre_src vdd 0 sg13g2_buf_2
 XPRE rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 pre_n vdd 0
 + limnand_precharge
 CROUTE vref 0 5.6f
+* The sense timer's replica input, in reset with the comparators.
+XTIMER sae_src vref sae_timer saeb_timer vdd 0 limnand_sense_timer
 XCMP0 rbl0 vref sae saeb q0 qb0 vdd 0 limnand_comparator
 XCMP1 rbl1 vref sae saeb q1 qb1 vdd 0 limnand_comparator
 XCMP2 rbl2 vref sae saeb q2 qb2 vdd 0 limnand_comparator

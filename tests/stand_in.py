@@ -35,6 +35,9 @@ CELLS = WIRE_BUFFERS + """
 .subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
 R1 INM VSS 1e12
 .ends
+.subckt limnand_sense_timer SAEI VREF SAE SAEB VDD VSS
+R1 VREF VSS 1e12
+.ends
 """
 
 

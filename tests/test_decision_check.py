@@ -112,3 +112,11 @@ def test_saeb_that_never_falls_fails(tmp_path):
     reads = [(CHECKER, 50e-9, {}), (INVERSE, 50e-9, {})]
     figures, log = run(tmp_path, reads)
     assert not figures and "Error: the decision check lacks" in log
+
+
+def test_winner_before_sae_fails(tmp_path):
+    # Bit 4 of the checkerboard, a 0, has its winning drive node high 0.5 ns before SAE
+    # rises, as a drive gate stuck on would. It is no decision.
+    reads = [(CHECKER, 0.8e-9, {4: (-0.5e-9, 10)}), (INVERSE, 0.8e-9, {})]
+    figures, log = run(tmp_path, reads)
+    assert not figures and "Error: the decision check lacks" in log
