@@ -10,14 +10,14 @@ VDD vdd 0 {vdd}
 * SENSE ENABLES
 * The macro's sense timer, with its race replica on the reference input. Its
 * buffers drive 16 comparators, so the other 15 comparators and the row wire
-* are added as capacitance, sized so that SAE rises in 88 ps and SAEB falls in
-* 99 ps (10 to 90%, tt), against 90 and 99 ps in the macro. The first SAE pulse
+* are added as capacitance, sized so that SAE rises in 158 ps and SAEB falls in
+* 99 ps (10 to 90%, tt), against 156 and 99 ps in the macro. The first SAE pulse
 * is short so that the bitline has settled from its fall kick by the second
 * rise.
 VCLK clk 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0)
 XSAEIN saei clk vdd 0 sg13g2_buf_2
 XTIMER saei inm sae saeb vdd 0 limnand_sense_timer
-CSAE sae 0 95f     $ 15 comparators draw less charge on SAE than on SAEB
+CSAE sae 0 180f    $ the SAE NMOS is 4 um wide in each of the 15
 CSAEB saeb 0 145f
 
 * BITLINE INPUT

@@ -143,22 +143,22 @@ the code pins 1 ns after the rising edge, so the macro is shown to work with 1 n
 and 19 ns of setup. Setup and hold have not been characterised below those values.
 
 After TRIM, TEST or BIST_CODE changes, the first access must wait 8 idle cycles (160 ns)
-so that VREF settles. The worst settling to within 2 mV is 62.6 ns at ss_hot (32.1 to 40.0 ns at the other corners), for a step of the
+so that VREF settles. The worst settling to within 2 mV is 63.4 ns at ss_hot (32.7 to 40.6 ns at the other corners), for a step of the
 whole code range or a TEST change through the trim mux with 16 comparators and the
-precharge row on VREF (row test_code_settle, run A). VREF returns to the TRIM code with a
-time constant of at most 14.6 ns at ss_hot when TEST falls (row reference_tau, run A).
+precharge row on VREF (row test_code_settle, run R). VREF returns to the TRIM code with a
+time constant of at most 14.8 ns at ss_hot when TEST falls (row reference_tau, run R).
 
-At power-up VREF comes within 2 mV of its level at most 31.5 ns after the end of a 10 ns
-supply ramp, at ss_hot (row reference_startup_fast, run A). On a 1 us ramp it follows VDD
+At power-up VREF comes within 2 mV of its level at most 32.1 ns after the end of a 10 ns
+supply ramp, at ss_hot (row reference_startup_fast, run R). On a 1 us ramp it follows VDD
 through the decoupling split and settles 48.2 to 49.5 ns after VDD passes 95% (row
-reference_startup, run A).
+reference_startup, run R).
 
 After SLEEP falls, the first read must also wait 8 cycles (160 ns). Writes may come at
 once, because they do not use VREF. A read issued earlier may return wrong data but
 disturbs no cell. SLEEP is taken by the same latch as REN and WEN, which is transparent
 while the clock is low, so with the clock stopped low a change of SLEEP acts at once. From
-EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 53.8 ns at
-ss_hot (row wakeup_settle, run A). Reads of the checkerboard and its inverse 8 cycles
+EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 54.6 ns at
+ss_hot (row wakeup_settle, run R). Reads of the checkerboard and its inverse 8 cycles
 after SLEEP falls give 0 errors at ss_hot and sf_cold, and a read and a write issued
 while asleep leave DOUT and the array unchanged (rows wakeup_read_errors and
 wakeup_asleep_ignored, run A).
@@ -171,7 +171,8 @@ Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 
 1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
 precharge row from their extracted netlists (capacitance only) inside the schematic
 periphery. Every figure in this section comes from run A, except the array leakage at tt,
-ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the end.
+ss_hot, sf_cold and fs_hot, which comes from run B, and the start-up, tau, code-step and
+wake-up rows, which come from run R. The runs are listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -253,35 +254,35 @@ ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the e
      - 48.9
      - 48.2
      - 49.1
-     - 1000 or less, schematic
+     - 1000 or less, schematic (run R)
    * - Reference start-up on a 10 ns ramp, from its end (ns)
-     - 15.8
-     - 31.5
-     - 13.1
-     - 20.6
-     - 15.2
-     - 200 or less, schematic
-   * - VREF time constant (ns)
-     - 8.2
-     - 14.6
-     - 6.1
-     - 9.0
-     - 7.9
-     - 15 or less, schematic
-   * - Code-step settling through the mux (ns)
-     - 37.8
-     - 62.6
+     - 16.2
      - 32.1
-     - 38.6
-     - 40.0
-     - 160 or less, schematic
+     - 13.4
+     - 21.0
+     - 15.5
+     - 200 or less, schematic (run R)
+   * - VREF time constant (ns)
+     - 8.4
+     - 14.8
+     - 6.2
+     - 9.1
+     - 8.0
+     - 15 or less, schematic (run R)
+   * - Code-step settling through the mux (ns)
+     - 38.3
+     - 63.4
+     - 32.7
+     - 39.1
+     - 40.6
+     - 160 or less, schematic (run R)
    * - Wake-up, EN rising to VREF within 2 mV (ns)
-     - 28.7
-     - 53.8
-     - 22.7
-     - 33.7
-     - 27.5
-     - 160 or less, schematic
+     - 29.2
+     - 54.6
+     - 23.1
+     - 34.3
+     - 28.0
+     - 160 or less, schematic (run R)
    * - sense_range errors
      - 0
      - 0
@@ -339,9 +340,11 @@ ss_hot, sf_cold and fs_hot, which comes from run B. The runs are listed at the e
      - 0
      - 0, model and logic
 
-At tt the comparator's offset sigma is 3.84 mV with VREF at 0.5 VDD and 7.25 mV at 0.75
-VDD (40 fixed-seed samples, schematic, limit 12 mV), and 4.21 and 6.66 mV over 200 seeds
-(``make offset-seeds``). The last comparator decides at least 356 ps before SAEB falls, at
+At tt the comparator's offset sigma is 3.82 mV with VREF at 0.5 VDD and 7.90 mV at 0.75
+VDD (40 fixed-seed samples, schematic, limit 12 mV), with the offset bench's SAE edge
+matched to the macro's (copies of run A's offset decks with 180 fF on SAE). Run A, with the
+earlier 95 fF, gave 3.84 and 7.25 mV, and ``make offset-seeds`` 4.21 and 6.66 mV over 200
+seeds. The last comparator decides at least 356 ps before SAEB falls, at
 ff_hot (row decision_slack, run A, 478 to 788 ps elsewhere). sense_range gives 0 errors at
 code 31, at the highest usable code and 30 mV below code 31 at every corner, and in 10
 mismatch samples at tt, ss_hot and sf_cold; ``make sense-sweep`` gives 0 errors at every
@@ -643,3 +646,6 @@ Runs
    * - C
      - ``make trim JOBS=3`` (record trim/record.csv)
      - tt
+   * - R
+     - ``signoff sim signoff/limnand.toml startup test_code wakeup dac --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` on commit 8a15580, with the sense timer's replica input on VREF
+     - the five corners

@@ -620,6 +620,36 @@ the startup bench at ss_hot.
 - The input NMOS gate adds to VREF's load, and tau at ss_hot rises from 13.8 to 14.6 ns
   against the row's 15 ns. That bounds any further growth of the input pair.
 
+Benches of the self-timed window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The floor case of sense_range finds its pull source by the secant method. Around an
+  ideal stand-in DAC the first step landed exactly on the target, the next step divided
+  by zero and the run stopped (tests/test_sense_range_measure.py). The loop now stops once
+  VREF is within 0.01 mV of the target.
+- The first decision check timed a comparator's winning drive node from the clock edge, so
+  a drive node that rose before SAE, as a stuck drive gate would, passed with a large
+  slack. The check now gives no figures for a decision before SAE, with a test on a stand-in
+  whose winner rises 0.5 ns early.
+- The startup, dac, test_code and wakeup decks loaded VREF with 16 comparators but not with
+  the sense timer's replica input, a seventeenth input on VREF in the macro. With it tau
+  at ss_hot is 14.77 against 14.56 ns, the 10 ns start-up 32.1 against 31.5 ns, the wake-up
+  54.6 against 53.8 ns and the code step 63.4 against 62.6 ns (``signoff sim
+  signoff/limnand.toml startup --corner ss_hot --samples 0``, and the same for the others,
+  before and after). Tau keeps 0.23 ns to the row's 15 ns, and no further input area can
+  be added to the comparator without a larger decap or a stronger DAC.
+- The offset bench's SAE load (95 fF for the other 15 comparators) was sized for the first
+  comparator, and its SAE rose in 95 ps against 156 ps in the macro once the SAE NMOS was
+  doubled (nominal tt, a copy of the short read deck against a copy of the offset deck,
+  10 to 90%). With 180 fF the bench's edge is 158 ps, and the 40 seeds give 3.82 and
+  7.90 mV at 0.5 and 0.75 VDD against 3.84 and 7.25 mV (copies of the offset sample decks
+  with the load changed, same seeds). The model's offset deck and its SAE timing load took
+  the same correction. The 200-seed record (``make offset-seeds``) was made with the
+  95 fF load and has not been run again.
+- The crossings' offset runs took two seeds, the fewest that signoff takes. At ss_cold both
+  gave -5.25 mV at the bench's 0.5 mV step, and signoff refused the row as showing no
+  mismatch. The crossings now run three seeds.
+
 Crossings
 ---------
 

@@ -208,7 +208,8 @@ together.
        were enlarged together (Design notes, section Self-timed sense window), judged on the
        40 seeds of the row before and after.
      - Row comparator_offset; ``make offset-seeds`` runs 200 seeds at tt outside CI, and
-       its record gives 4.21 and 6.66 mV at 0.5 and 0.75 VDD. Met, and inside the plan's 9 mV.
+       its record gives 4.21 and 6.66 mV at 0.5 and 0.75 VDD, made before the bench's SAE load
+       was matched to the macro (3.82 and 7.90 mV on 40 seeds after). Met, and inside the plan's 9 mV.
    * - R15
      - A read-0 at ss_hot decided 60 ps before SAEB forced completion, and no figure showed
        it.

@@ -323,7 +323,7 @@ CREFL vref 0 0.6p
 * DRIVER REPLICAS
 * The read-path deck drives RWL, SAE and PRE_N from sources through these gates. Their
 * delays are found here, with the comparators' SAE and SAEB loads as capacitance
-* (6.3 and 9.7 fF each), so that deck can place SAE at t_s after RWL.
+* (12 and 9.7 fF each), so that deck can place SAE at t_s after RWL.
 VRWR rwr_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 XBRR rer rwr_s vdd 0 sg13g2_buf_4
 XRR rwlr rer vdd vdd vdd 0 sg13g2_and3_2
@@ -331,7 +331,7 @@ XROWR rwlr vdd 0 limnand_model_row
 VSAER saeir_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 XSAEIR saeir saeir_s saeir_s vdd 0 sg13g2_and2_1
 XTIMR saeir vref saer saebr vdd 0 limnand_sense_timer
-CSAER saer 0 107f
+CSAER saer 0 204f
 CSAEBR saebr 0 161f
 VPRER prer_s 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 XBPR pre_nr prer_s vdd 0 sg13g2_buf_8
@@ -493,7 +493,7 @@ VDD vdd 0 {vdd}
 VCLK clk 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0)
 XSAEIN saei clk vdd 0 sg13g2_buf_2
 XTIMER saei inm sae saeb vdd 0 limnand_sense_timer
-CSAE sae 0 95f
+CSAE sae 0 180f
 CSAEB saeb 0 145f
 
 * BITLINE INPUT

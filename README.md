@@ -51,11 +51,11 @@ limnand_array.
 | function, pattern errors | 0 bits | 0 at every corner | extracted array | tt, ss_hot, ff_hot, sf_cold, fs_hot |
 | read_margin | 80 mV or more | 406.5 mV (tt 489.4, ss_hot 435.6, ff_hot 512.0, fs_hot 555.8) | extracted array | sf_cold |
 | read_access | 8 ns or less | 4.16 ns (tt 2.68, ff_hot 2.23, sf_cold 3.08, fs_hot 2.52) | extracted array | ss_hot |
-| comparator_offset, sigma of 40 samples | 12 mV or less | 3.84 mV at 0.5 VDD, 7.25 mV at 0.75 VDD | schematic | tt |
+| comparator_offset, sigma of 40 samples | 12 mV or less | 3.82 mV at 0.5 VDD, 7.90 mV at 0.75 VDD (run S) | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
 | supply_current | 600 uA or less | 337.7 uA | extracted array | tt |
-| reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners) | schematic | ss_hot |
+| reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners, run R) | schematic | ss_hot |
 | model_margin_error | 15 mV or less | 1.78 mV (tt 0.78, ss_hot 0.81, sf_cold 0.23, fs_hot 1.46) | model against extracted array | ff_hot |
 | bist_bench, failing cases of 10 | 0 | 0 | logic | none |
 | bist_reset, unknown outputs | 0 | 0 | logic | none |
@@ -90,14 +90,17 @@ The project's own rows:
 | dac_top_gap, VDD - VREF at code 0 | 150 mV or more | 170.4 mV (up to 265.3) | schematic | sf_cold |
 | dac_step, largest step with VREF at or below VDD - 120 mV | 30 mV or less | 25.3 mV | schematic | fs_hot |
 | dac_bottom_ratio, VREF / VDD at code 31 | 0.4 to 0.6 | 0.477 to 0.512 | schematic | all five |
-| reference_tau | 15 ns or less | 14.6 ns | schematic | ss_hot |
-| reference_startup_fast, VREF within 2 mV after the end of a 10 ns supply ramp | 200 ns or less | 31.5 ns (13.1 to 20.6 elsewhere) | schematic | ss_hot |
+| reference_tau | 15 ns or less | 14.8 ns (run R) | schematic | ss_hot |
+| reference_startup_fast, VREF within 2 mV after the end of a 10 ns supply ramp | 200 ns or less | 32.1 ns (13.4 to 21.0 elsewhere, run R) | schematic | ss_hot |
 | leakage_load, rise of array_na with 100 nA on one RBL | 95 to 105 nA | 100.0 nA | extracted array | ff_hot |
-| test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 62.6 ns (32.1 to 40.0 elsewhere) | schematic | ss_hot |
+| test_code_settle, VREF within 2 mV after a code step or TEST change through the mux | 160 ns or less | 63.4 ns (32.7 to 40.6 elsewhere, run R) | schematic | ss_hot |
 | model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
 | model_bist_1v0_cold | 0 | 0 (window 0 to 31, code 15) | model, logic | ss_hot, 1.0 V, 0 C |
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
 
+Run R is `signoff sim signoff/limnand.toml startup test_code wakeup dac --corner
+tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0` on commit 8a15580, after the sense timer's
+replica input was added to VREF's load in those four decks; the DAC rows did not change.
 On the 1 us ramp of reference_startup VREF follows VDD through the decoupling split, so
 that figure measures the ramp. reference_startup_fast ramps the supply in 10 ns and times
 VREF from the ramp's end. words_distinct writes and reads eight addresses a run, starting
@@ -112,10 +115,13 @@ is on signoff/pending.
 
 The offset bench also bisects after a read-1: the comparator's history term has a mean of
 -0.35 and 0.24 mV over the 40 samples at 0.5 and 0.75 VDD. Offset sigma is inside the
-plan's 9 mV at both common modes. `make offset-seeds` gives 4.21 and 6.66 mV over 200
-seeds (standard errors 0.21 and 0.33 mV, record sense/offset_seeds.md), with mean offsets
-of -9.6 and -48.4 mV, both towards reading a 1, which is the kick on the bench's 20 kOhm
-bitline. `make sense-sweep` gives 0 errors at every code at the five corners
+plan's 9 mV at both common modes. Run S is the offset bench's 40 seeds after its SAE load
+was raised from 95 to 180 fF to match the macro's SAE edge (copies of the CI run's sample
+decks with that load, same seeds; Design notes, section Benches of the self-timed window).
+With the 95 fF load the CI run gave 3.84 and 7.25 mV, and `make offset-seeds` 4.21 and
+6.66 mV over 200 seeds (standard errors 0.21 and 0.33 mV, record sense/offset_seeds.md,
+not yet rerun with 180 fF). The mean offsets are about -9 and -45 mV, both towards reading
+a 1, which is the kick on the bench's 20 kOhm bitline. `make sense-sweep` gives 0 errors at every code at the five corners
 (sense/sweep.md).
 
 Five faults are planted in copies of the design: a comparator whose INP half has SAE and
@@ -132,7 +138,7 @@ catches all five.
 |---|---|---|---|---|
 | standby_current_vdd, VDD rail with SLEEP high and the clock stopped | 3 uA or less | 3.45 uA, missed (0.036 to 1.03 uA elsewhere) | extracted array | ff_hot |
 | standby_current_vdda | 3 uA or less | 0.233 uA | extracted array | ff_hot |
-| wakeup_settle, EN rising to VREF within 2 mV, from VDD | 160 ns or less | 53.8 ns (22.7 to 33.7 elsewhere) | schematic | ss_hot |
+| wakeup_settle, EN rising to VREF within 2 mV, from VDD | 160 ns or less | 54.6 ns (23.1 to 34.3 elsewhere, run R) | schematic | ss_hot |
 | wakeup_read_errors, reads 8 cycles after SLEEP falls | 0 bits | 0 | extracted array | ss_hot, sf_cold |
 | wakeup_asleep_ignored, DOUT changes and wordline or SAE rises while asleep | 0 | 0 | extracted array | ss_hot, sf_cold |
 
