@@ -164,7 +164,10 @@ on 8 cores shared with other runs. Every row is met at all five. sense_range giv
 0 errors at code 31, at the highest usable code and 30 mV below code 31. The short read of
 the whole macro reads without error with margins of 432 to 536 mV. VREF settles 9.3 to
 29.4 ns after the end of a 10 ns supply ramp, within 17.7 to 48.2 ns of a wake-up and
-within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most.
+within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most. The record was made
+before the startup, dac, test_code and wakeup decks took the sense timer's replica input
+on VREF and before the offset bench's SAE load was matched to the macro, which moved tau
+at ss_hot from 14.56 to 14.77 ns; it has not been run again.
 
 ### Run time
 
