@@ -208,7 +208,11 @@ standby, wakeup and wakeup_read benches 14 CPU-min, and the larger comparator an
 preset storage of the short read about 12 CPU-min across pattern, model and read_short. The
 words bench from preset storage took as long as before, because its time goes into its
 32 cycles, not its operating point, so it now runs as two halves. The model bench's runs
-are the last to start and set the end of the run.
+are the last to start and set the end of the run. A second CI run, of commit f83dc9f, with
+the bench corrections of run R and run S and the planted fault sleep_ignored, took
+42 min 35 s (263 CPU-min; rows 2214 s, faults 310 s) with SIGNOFF OPEN for limnand on the
+same standby row and SIGNOFF PASS for limnand_array, and gave the figures of runs R and S
+exactly.
 
 ## Layout
 
