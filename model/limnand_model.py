@@ -32,19 +32,21 @@ def format_probability(log10_value):
     return f"{mantissa:.3f}e{exponent:+d}"
 
 
-# COMMON-MODE INTERPOLATION
+# INTERPOLATION IN VREF
 def interpolate(level, points):
-    """Linear in VREF between two (level, value) points, held flat outside them."""
-    (low_level, low_value), (high_level, high_value) = sorted(points)
-    if high_level <= low_level:
-        if low_value == high_value:
-            return low_value
-        raise ValueError("two values at one interpolation level")
-    if level <= low_level:
-        return low_value
-    if level >= high_level:
-        return high_value
-    return low_value + (high_value - low_value) * (level - low_level) / (high_level - low_level)
+    """Piecewise linear in VREF through (level, value) points, held flat outside them."""
+    ordered = sorted(points)
+    if not ordered:
+        raise ValueError("no points to interpolate")
+    for (low_level, low_value), (high_level, high_value) in zip(ordered, ordered[1:]):
+        if high_level <= low_level and high_value != low_value:
+            raise ValueError("two values at one interpolation level")
+    if level <= ordered[0][0]:
+        return ordered[0][1]
+    for (low_level, low_value), (high_level, high_value) in zip(ordered, ordered[1:]):
+        if level <= high_level:
+            return low_value + (high_value - low_value) * (level - low_level) / (high_level - low_level)
+    return ordered[-1][1]
 
 
 # DAC
@@ -67,32 +69,69 @@ def margin(v0, v1, vref):
 
 
 @dataclass
+class Kick:
+    """Signed moves of the read-1 RBL, the read-0 RBL and VREF at the SAE 50% point of one
+    read, comparators firing against held in reset, with VREF at level."""
+    level: float
+    one: float
+    zero: float
+    ref: float
+
+
+@dataclass
 class Parameters:
     vdd: float
-    v0: float                 # read-0 RBL at the sense instant
-    v1: float                 # read-1 RBL at the sense instant
-    vref: list                # VREF at the sense instant, codes 0 to 31
-    kick: tuple               # ((level, shift), (level, shift)) at two VREF levels
+    v0: float                 # read-0 RBL at the sense instant, comparators in reset
+    v1: float                 # read-1 RBL at the sense instant, comparators in reset
+    vref: list                # static DAC transfer, codes 0 to 31
+    kicks: tuple              # for each read, Kick points at VREF levels that bracket the codes
+    trip: tuple               # ((level, V_trip), ...), nominal trip point of INP - INM
     history: tuple
     sigma_os: tuple
     sigma_n: float
     ripple: float
+    dead: float = 0.0         # share of mismatch samples with no trip point at all
     resolves: tuple = (-math.inf, math.inf)   # VREF range where the comparator has a trip point
 
     def __post_init__(self):
         if len(self.vref) != CODES:
             raise ValueError(f"the DAC transfer has {len(self.vref)} codes, not {CODES}")
+        if not self.kicks or not all(self.kicks):
+            raise ValueError("every read needs at least one kick point")
+        if not 0 <= self.dead <= 1:
+            raise ValueError(f"a dead share of {self.dead} is no fraction")
+
+
+def kick_at(points, level):
+    return Kick(level, *(interpolate(level, [(point.level, getattr(point, name)) for point in points])
+                         for name in ("one", "zero", "ref")))
+
+
+def read_margins(v0, v1, vref, kicks):
+    """RBL - VREF of a read-1 and VREF - RBL of a read-0 at the SAE 50% point, each the
+    smaller over the reads, with every line moved by its kick."""
+    margin_one = margin_zero = math.inf
+    for points in kicks:
+        kick = kick_at(points, vref)
+        margin_one = min(margin_one, v1 + kick.one - vref - kick.ref)
+        margin_zero = min(margin_zero, vref + kick.ref - v0 - kick.zero)
+    return margin_one, margin_zero
 
 
 @dataclass
 class CodeResult:
     code: int
     vref: float
-    margin: float
+    margin_one: float
+    margin_zero: float
     gap_one: float
     gap_zero: float
     sigma: float
     log10_ber: float
+
+    @property
+    def margin(self):
+        return min(self.margin_one, self.margin_zero)
 
     @property
     def ber(self):
@@ -106,10 +145,11 @@ class CodeResult:
 def evaluate(parameters, code):
     p = parameters
     vref = p.vref[code]
-    shifts = (abs(interpolate(vref, p.kick)) + abs(interpolate(vref, p.history))
-              + p.ripple + step_error(p.vref))
-    gap_one = (p.v1 - vref) - shifts
-    gap_zero = (vref - p.v0) - shifts
+    losses = abs(interpolate(vref, p.history)) + p.ripple + step_error(p.vref)
+    trip = interpolate(vref, p.trip)
+    margin_one, margin_zero = read_margins(p.v0, p.v1, vref, p.kicks)
+    gap_one = margin_one - trip - losses
+    gap_zero = margin_zero + trip - losses
     sigma = math.hypot(interpolate(vref, p.sigma_os), p.sigma_n)
     if sigma <= 0:
         raise ValueError("the offset and noise sigma must not both be zero")
@@ -117,7 +157,10 @@ def evaluate(parameters, code):
     if not p.resolves[0] <= vref <= p.resolves[1]:
         # A comparator that resolves nothing reads one value, wrong on half the reads.
         worse = math.log10(0.5)
-    return CodeResult(code, vref, margin(p.v0, p.v1, vref), gap_one, gap_zero, sigma, worse)
+    elif p.dead:
+        # So does a sample with no trip point, in its share of the comparators.
+        worse = math.log10(p.dead * 0.5 + (1 - p.dead) * 10 ** worse)
+    return CodeResult(code, vref, margin_one, margin_zero, gap_one, gap_zero, sigma, worse)
 
 
 def evaluate_all(parameters):

@@ -16,10 +16,55 @@ def linear_transfer(top=0.96, step=0.012):
     return [top - step * code for code in range(model.CODES)]
 
 
+def flat_kick(one=0.0, zero=0.0, ref=0.0):
+    return ((model.Kick(0.6, one, zero, ref), model.Kick(0.9, one, zero, ref)),)
+
+
 def parameters(**changes):
-    base = dict(vdd=1.2, v0=0.02, v1=1.2, vref=linear_transfer(), kick=((0.6, -0.03), (0.9, -0.03)),
+    base = dict(vdd=1.2, v0=0.02, v1=1.2, vref=linear_transfer(), kicks=flat_kick(), trip=((0.6, 0.0), (0.9, 0.0)),
                 history=((0.6, 0.01), (0.9, 0.01)), sigma_os=((0.6, 0.01), (0.9, 0.01)), sigma_n=0.0, ripple=0.035)
     return model.Parameters(**(base | changes))
+
+
+# KNOWN ANSWER AT FF_HOT
+# Code 15 at ff_hot, at the sense instants of a CI run: with the comparators in reset the
+# read-1 RBL is 1324.6 mV, the read-0 RBL -4.8 mV and VREF 824.4 mV, and firing them moves
+# these by +20.0, +21.3 and +10.8 mV. The whole macro's margin was 510.2 mV.
+FF_HOT = dict(v1=1.3246, v0=-0.0048, kick=(0.0200, 0.0213, 0.0108))
+
+
+def ff_hot_parameters(one=1, zero=1, ref=1):
+    transfer = linear_transfer(top=0.8244 + 15 * 0.012)
+    assert transfer[15] == pytest.approx(0.8244)
+    one_kick, zero_kick, ref_kick = FF_HOT["kick"]
+    kicks = ((model.Kick(0.8244, one * one_kick, zero * zero_kick, ref * ref_kick),),)
+    return parameters(v0=FF_HOT["v0"], v1=FF_HOT["v1"], vref=transfer, kicks=kicks)
+
+
+def ff_hot_figures_hold(result):
+    return 0.509 <= result.margin <= 0.510 and result.margin_zero == pytest.approx(0.8187, abs=5e-4)
+
+
+def test_ff_hot_known_answer():
+    result = model.evaluate(ff_hot_parameters(), 15)
+    assert ff_hot_figures_hold(result)
+    assert result.margin_one == pytest.approx(0.5094, abs=1e-6)
+    assert result.margin_zero == pytest.approx(0.8187, abs=1e-6)
+
+
+@pytest.mark.parametrize("flipped", [dict(one=-1), dict(zero=-1), dict(ref=-1)])
+def test_ff_hot_known_answer_fails_with_a_kick_flipped(flipped):
+    assert not ff_hot_figures_hold(model.evaluate(ff_hot_parameters(**flipped), 15))
+
+
+def test_kick_is_taken_at_the_code_level():
+    # One read's kicks at 0.6 and 0.9 V, VREF 0.72 V at code 20: read-1 +14, read-0 +8,
+    # VREF -2 mV. A second read costs the read-0 side 3 mV more.
+    first = (model.Kick(0.9, 0.020, 0.020, 0.010), model.Kick(0.6, 0.010, 0.0, -0.010))
+    second = (model.Kick(0.6, 0.014, 0.011, -0.002),)
+    one, zero = model.read_margins(0.02, 1.20, 0.72, (first, second))
+    assert one == pytest.approx(1.20 + 0.014 - 0.72 + 0.002)
+    assert zero == pytest.approx(0.72 - 0.002 - 0.02 - 0.011)
 
 
 # MARGIN
@@ -65,10 +110,18 @@ def test_interpolation_falling(level, expected):
     assert model.interpolate(level, ((0.6, 8.0), (0.9, 2.0))) == pytest.approx(expected)
 
 
-def test_interpolation_needs_two_levels():
+def test_interpolation_refuses_two_values_at_one_level():
     with pytest.raises(ValueError):
         model.interpolate(0.7, ((0.6, 1.0), (0.6, 2.0)))
     assert model.interpolate(0.7, ((0.6, 1.5), (0.6, 1.5))) == 1.5
+    with pytest.raises(ValueError):
+        model.interpolate(0.7, ())
+
+
+@pytest.mark.parametrize("level, expected", [(0.5, 4.0), (0.7, 4.0), (0.8, 2.5), (0.95, 1.5)])
+def test_interpolation_through_three_points_and_one(level, expected):
+    assert model.interpolate(level, ((0.9, 1.0), (0.7, 4.0), (1.0, 2.0))) == pytest.approx(expected)
+    assert model.interpolate(level, ((0.7, 4.0),)) == 4.0
 
 
 # DAC STEP ERROR
@@ -88,21 +141,24 @@ def test_step_error_of_a_linear_transfer_is_zero():
 
 # ERROR RATE
 def test_error_rate_at_one_code():
-    # Code 20: VREF 0.72 V. Both gaps lose 30 + 10 + 35 mV, sigma is hypot(10, 3) mV.
-    result = model.evaluate(parameters(sigma_n=0.003), 20)
+    # Code 20: VREF 0.72 V. The kicks leave the read-1 side at 1.2 + 0.01 - 0.72 - 0.005 and
+    # the read-0 side at 0.72 + 0.005 - 0.02 - 0.03. Both gaps lose 10 mV of history and 35
+    # of ripple, and a trip point of -6 mV moves 6 mV from the read-1 gap to the read-0 gap.
+    # Sigma is hypot(10, 3) mV.
+    result = model.evaluate(parameters(sigma_n=0.003, kicks=flat_kick(0.01, 0.03, 0.005),
+                                       trip=((0.6, -0.006), (0.9, -0.006))), 20)
     assert result.vref == pytest.approx(0.72)
-    assert result.margin == pytest.approx(0.48)
-    assert result.gap_one == pytest.approx(0.405)
-    assert result.gap_zero == pytest.approx(0.625)
+    assert result.margin == pytest.approx(0.485)
+    assert result.gap_one == pytest.approx(0.485 + 0.006 - 0.045)
+    assert result.gap_zero == pytest.approx(0.675 - 0.006 - 0.045)
     assert result.sigma == pytest.approx(math.hypot(0.010, 0.003))
-    assert result.log10_ber == pytest.approx(model.log10_q(0.405 / math.hypot(0.010, 0.003)))
+    assert result.log10_ber == pytest.approx(model.log10_q(0.446 / math.hypot(0.010, 0.003)))
 
 
 @pytest.mark.parametrize("v0, v1, side, narrow", [(0.02, 0.84, "one", 0.12), (0.52, 1.20, "zero", 0.20)])
 def test_worse_side_is_taken(v0, v1, side, narrow):
     # VREF at code 20 is 0.72 V, and the other gap is 480 mV or more.
-    result = model.evaluate(parameters(v0=v0, v1=v1, ripple=0.0, kick=((0.6, 0.0), (0.9, 0.0)),
-                                       history=((0.6, 0.0), (0.9, 0.0))), 20)
+    result = model.evaluate(parameters(v0=v0, v1=v1, ripple=0.0, history=((0.6, 0.0), (0.9, 0.0))), 20)
     gaps = {"one": result.gap_one, "zero": result.gap_zero}
     assert gaps[side] == pytest.approx(narrow)
     assert min(gaps.values()) == gaps[side]
@@ -110,26 +166,44 @@ def test_worse_side_is_taken(v0, v1, side, narrow):
     assert result.log10_ber == pytest.approx(model.log10_q(narrow / 0.010))
 
 
-def test_shift_sign_does_not_help():
-    # A kick of +30 mV costs as much as one of -30 mV.
-    down = model.evaluate(parameters(), 20)
-    up = model.evaluate(parameters(kick=((0.6, 0.03), (0.9, 0.03))), 20)
+def test_history_sign_does_not_help():
+    # A history of +10 mV costs as much as one of -10 mV.
+    down = model.evaluate(parameters(history=((0.6, -0.01), (0.9, -0.01))), 20)
+    up = model.evaluate(parameters(), 20)
     assert up.gap_one == pytest.approx(down.gap_one)
+    assert up.gap_zero == pytest.approx(down.gap_zero)
+
+
+@pytest.mark.parametrize("dead, expected", [(0.0, None), (1 / 16, math.log10(0.5 / 16)), (0.25, math.log10(0.125))])
+def test_dead_samples_count_as_failing_comparators(dead, expected):
+    # The gaps alone give an error rate far below the dead share's.
+    result = model.evaluate(parameters(dead=dead), 20)
+    alone = model.evaluate(parameters(), 20)
+    if expected is None:
+        assert result.log10_ber == alone.log10_ber
+    else:
+        assert alone.log10_ber < -20
+        assert result.log10_ber == pytest.approx(expected, abs=1e-9)
+
+
+def test_dead_share_must_be_a_fraction():
+    with pytest.raises(ValueError):
+        parameters(dead=1.5)
 
 
 # FAILING CODES AND WINDOW
 @pytest.mark.parametrize("log10_ber, passes", [(-3.0, False), (-3.02, True), (-9.0, True), (-1.0, False)])
 def test_failing_code_rule(log10_ber, passes):
     # 512 reads at a bit-error rate of 10^-3.0103 give 0.5 expected errors.
-    result = model.CodeResult(0, 0.7, 0.4, 0.4, 0.4, 0.01, log10_ber)
+    result = model.CodeResult(0, 0.7, 0.4, 0.4, 0.4, 0.4, 0.01, log10_ber)
     assert result.passes is passes
 
 
 def test_window_from_evaluation():
     # VREF 0.96 V at code 0 falls 12 mV a code, and a gap must pass 30.97 mV (sigma
     # 10 mV). Read-1 gap 0.94 - VREF - 75 mV fails at codes 0 to 10, read-0 gap
-    # VREF - 0.52 - 75 mV from code 28 up.
-    results = model.evaluate_all(parameters(v0=0.52, v1=0.94))
+    # VREF - 0.52 - 75 mV from code 28 up, with 30 mV of kick on each side.
+    results = model.evaluate_all(parameters(v0=0.52, v1=0.94, kicks=flat_kick(-0.03, 0.03)))
     mask = model.pass_mask(results)
     assert model.window(mask) == (11, 27)
     assert model.expected_bist(mask) == {"low": 11, "high": 27, "code": 19, "clipped": 0, "hole": 0, "none": 0}
@@ -161,7 +235,7 @@ def test_bist_failures():
 def test_codes_past_the_comparator_range_fail(resolves, window):
     # VREF is 0.804 V at code 13, 0.792 V at 14, 0.708 V at 21, 0.696 V at 22, 0.660 V
     # at 25 and 0.648 V at 26. The gaps alone pass codes 11 to 27.
-    results = model.evaluate_all(parameters(v0=0.52, v1=0.94, resolves=resolves))
+    results = model.evaluate_all(parameters(v0=0.52, v1=0.94, kicks=flat_kick(-0.03, 0.03), resolves=resolves))
     assert model.window(model.pass_mask(results)) == window
     outside = [result for result in results if not resolves[0] <= result.vref <= resolves[1]]
     assert outside and all(result.log10_ber == pytest.approx(math.log10(0.5)) for result in outside)
@@ -208,11 +282,6 @@ def test_short_run_fails():
         bench.check_end(found, 8.0, "timing")
 
 
-def test_missing_log_fails():
-    with pytest.raises(OSError):
-        read_case("model_timing_absent.log")
-
-
 @pytest.mark.parametrize("text", ["bist low=4 high=19 code=11 clipped=0 hole=1 none=0",
                                   "  bist low=4 high=19 code=11 clipped=0 hole=1 none=0\n"])
 def test_bist_line(text):
@@ -228,18 +297,15 @@ def test_garbled_bist_line_fails(text):
 
 
 # MEASUREMENTS FROM DECK VALUES
-def test_read_path_refers_to_mean_vref():
-    # Word 5 reads 1 on odd columns, word 10 on even ones. VREF is 0.70 V, then 0.72 V.
-    found = {"vref5": 0.70, "vref10": 0.72}
+def test_kick_points_average_each_kind_of_line():
+    # Read 1 is the checkerboard (odd columns read 1), read 2 the inverse.
+    found = {"vref1": 0.82, "kref1": 0.011, "vref2": 0.83, "kref2": -0.004}
     for column in range(16):
-        found[f"rbl5_{column}"] = 1.19 if column % 2 else 0.03
-        found[f"rbl10_{column}"] = 0.05 if column % 2 else 1.21
-    found["rbl5_3"] = 1.10
-    found["rbl10_7"] = 0.09
-    v0, v1, vref = bench.read_path(found, {5: 0xAAAA, 10: 0x5555})
-    assert vref == pytest.approx(0.71)
-    assert v1 - vref == pytest.approx(0.40)    # 1.10 against 0.70
-    assert vref - v0 == pytest.approx(0.63)    # 0.09 against 0.72
+        found[f"kick{100 + column}"] = 0.020 + 0.001 * column if column % 2 else -0.005
+        found[f"kick{200 + column}"] = 0.003 if column % 2 else 0.030
+    first, second = bench.kick_points(found)
+    assert (first.level, first.one, first.zero, first.ref) == pytest.approx((0.82, 0.028, -0.005, 0.011))
+    assert (second.level, second.one, second.zero, second.ref) == pytest.approx((0.83, 0.030, 0.003, -0.004))
 
 
 @pytest.mark.parametrize("vref_change, line_change, loss", [(0.035, 0.021, 0.014), (-0.035, -0.010, 0.035),

@@ -32,6 +32,7 @@ FIGURES = ("offset_mv", "repeat_mv", "offset_after_one_mv", "history_mv")
 def run(tmp_path, trip_mv, history_mv=0.0, vcm_ratio=0.5, stall_ns=1e6, cut=None, paste=""):
     """benches/offset.sp at 1.2 V around a stand-in comparator with a trip point of trip_mv."""
     title, rest = (ROOT / "benches" / "offset.sp").read_text().split("\n", 1)
+    rest = rest.replace(".include offset_rig.inc", (ROOT / "benches" / "offset_rig.inc").read_text())
     cells = CELLS.replace("TRIP_V", f"{trip_mv / 1000:.6f}").replace("HISTORY_V", f"{history_mv / 1000:.6f}")
     cells = cells.replace("STALL_T", f"{stall_ns * 1e-9:.4g}")
     text = "\n".join([title, ".param vdd=1.2", cells, rest])

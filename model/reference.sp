@@ -1,0 +1,47 @@
+limnand model, transistor reference of back-to-back reads
+
+.include "model.inc"
+
+* SUPPLIES
+VDDM vddm 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDB vdd 0 {vdd}
+.param tr=100p
+
+* STIMULUS
+* Word 5. Cycle 0 writes the checkerboard, cycles 1 and 2 read it back to back, cycle 3
+* writes the inverse and cycles 4 and 5 read it. Inputs move 1 ns after each rising edge.
+VCK ck_s 0 pulse(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
+VWEN wen_s 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 46n 0 46.1n {vdd} 66n {vdd} 66.1n 0)
+VSLEEP sleep_s 0 0
+VREN ren_s 0 pwl(0 0 6n 0 6.1n {vdd} 46n {vdd} 46.1n 0 66n 0 66.1n {vdd})
+VA0 a0_s 0 {vdd}
+VA1 a1_s 0 0
+VA2 a2_s 0 {vdd}
+VA3 a3_s 0 0
+VD0 d0_s 0 pwl(0 0 46n 0 46.1n {vdd})
+VD1 d1_s 0 pwl(0 {vdd} 46n {vdd} 46.1n 0)
+VD2 d2_s 0 pwl(0 0 46n 0 46.1n {vdd})
+VD3 d3_s 0 pwl(0 {vdd} 46n {vdd} 46.1n 0)
+
+.include "../benches/macro_rig.inc"
+.param trim_code={code}
+
+* PRESET
+* Every cell starts at 0 so the operating point does not sit on metastable cells.
+.include "../benches/zero_preset.inc"
+
+.control
+save vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
++ dout14 dout15 xm.rbl0 xm.rbl1 xm.rbl2 xm.rbl3 xm.rbl4 xm.rbl5 xm.rbl6 xm.rbl7 xm.rbl8 xm.rbl9
++ xm.rbl10 xm.rbl11 xm.rbl12 xm.rbl13 xm.rbl14 xm.rbl15 xm.vref xm.sae xm.rwl5 clk
+tran 0.5n 115n
+let end_ns = 1e9 * time[length(time) - 1]
+compose reads values 1 2 4 5
+compose addrs values 5 5 5 5
+compose datas values 43690 43690 21845 21845
+.include "../benches/read_check.inc"
+print end_ns
+.endc
+
+.end
