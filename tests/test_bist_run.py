@@ -14,7 +14,7 @@ run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
 GOOD_WINDOW = ("window low=9 high=22 code=15 clipped=0 hole=0 none=0 done=1 cycles=2305 "
-               "hold=0 unsettled=0 takeover=1")
+               "hold=0 unsettled=0 coverage=0 takeover=1")
 
 
 def runner(*args, folder):
@@ -63,6 +63,8 @@ def test_window_line_read():
     ("cycles=2305", "cycles=2600"),
     ("hold=0", "hold=3"),
     ("unsettled=0", "unsettled=1"),
+    ("coverage=0", "coverage=2"),
+    (" coverage=0", ""),
     ("takeover=1", "takeover=0"),
     (" none=0", ""),
 ])

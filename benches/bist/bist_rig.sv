@@ -58,9 +58,12 @@ module bist_rig;
 
   // ONE PASS
   // Inputs change at the falling edge, away from the macro's hold window. The count is of
-  // rising edges after the one that takes start, up to the one that raises done.
+  // rising edges after the one that takes start, up to the one that raises done. The
+  // coverage misses are the code and word pairs of the pass that lack a pattern written
+  // and read back.
   task automatic run_pass(input logic [31:0] mask, output int cycles, output int hold_count,
-                          output int unsettled_count, output bit takeover_good);
+                          output int unsettled_count, output int coverage_misses,
+                          output bit takeover_good);
     int hold_before;
     int unsettled_before;
 
@@ -69,6 +72,7 @@ module bist_rig;
     pass_mask = mask;
     hold_before = macro.hold_violations;
     unsettled_before = macro.unsettled_accesses;
+    macro.clear_coverage();
     start = 1'b1;
     @(posedge clk);
     @(negedge clk);
@@ -91,6 +95,7 @@ module bist_rig;
                     ren === sys_ren && wen === sys_wen;
     hold_count = macro.hold_violations - hold_before;
     unsettled_count = macro.unsettled_accesses - unsettled_before;
+    coverage_misses = macro.coverage_misses();
     sys_ren = 1'b0;
     sys_wen = 1'b0;
   endtask

@@ -32,6 +32,21 @@ module limnand_macro_model #(
   int hold_violations;
   int unsettled_accesses;
 
+  // PATTERN RECORD
+  // One entry a code and word: checkerboard written, checkerboard read back, inverse
+  // written, inverse read back, all with TEST high.
+  localparam int WROTE_CHECKER = 0;
+  localparam int READ_CHECKER  = 1;
+  localparam int WROTE_INVERSE = 2;
+  localparam int READ_INVERSE  = 3;
+
+  logic [3:0] coverage [0:511];
+
+  // CELLS THAT ONLY THE INVERSE EXPOSES
+  localparam int         EXPOSED_BIT       = 4;
+  localparam logic [3:0] LOW_EXPOSED_WORD  = 4'd6;   // holds 1 at bit 4 only in the inverse
+  localparam logic [3:0] HIGH_EXPOSED_WORD = 4'd9;   // holds 0 at bit 4 only in the inverse
+
   assign dac_code = TEST ? BIST_CODE : TRIM;
   assign enabled = TEST || !SLEEP;
 
@@ -44,7 +59,91 @@ module limnand_macro_model #(
     code_change = -1000.0;
     hold_violations = 0;
     unsettled_accesses = 0;
+    clear_coverage();
   end
+
+  // CHECKERBOARD OF THE ARRAY
+  // Even words hold AAAA and odd words 5555, so neighbours differ along rows and columns.
+  function automatic logic [15:0] checkerboard(input logic [3:0] address);
+    return address[0] ? 16'h5555 : 16'haaaa;
+  endfunction
+
+  function automatic void clear_coverage();
+    for (int entry = 0; entry < 512; entry++)
+      coverage[entry] = 4'b0000;
+  endfunction
+
+  // Code and word pairs that lack a write or a read back of either pattern, each
+  // pattern counted apart.
+  function automatic int coverage_misses();
+    int misses;
+
+    misses = 0;
+    for (int entry = 0; entry < 512; entry++) begin
+      if (coverage[entry][WROTE_CHECKER] !== 1'b1 || coverage[entry][READ_CHECKER] !== 1'b1)
+        misses++;
+      if (coverage[entry][WROTE_INVERSE] !== 1'b1 || coverage[entry][READ_INVERSE] !== 1'b1)
+        misses++;
+    end
+    return misses;
+  endfunction
+
+  task automatic record(input logic [3:0] address, input logic [15:0] data, input int checker_flag,
+                        input int inverse_flag);
+    if (TEST !== 1'b1 || ^{BIST_CODE, address} === 1'bx)
+      return;
+    if (data === checkerboard(address))
+      coverage[{BIST_CODE, address}][checker_flag] = 1'b1;
+    else if (data === ~checkerboard(address))
+      coverage[{BIST_CODE, address}][inverse_flag] = 1'b1;
+  endtask
+
+  // FAILURE BY DATA
+  // Below the passing window VREF is too high and a stored 1 reads 0, above it VREF is
+  // too low and a stored 0 reads 1. A hole takes the side of the nearer half of the
+  // window, and with no passing code the lower 16 codes take the low side. The failing
+  // code next to a passing one loses one cell, which holds the failing value only in the
+  // inverse pattern, so that a sequencer without the inverse passes that code. Further out
+  // the column of the code's low 4 bits fails in every word, so that a compare blind to
+  // any bit passes some failing code.
+  function automatic logic [15:0] read_back(input logic [15:0] stored, input logic [3:0] address,
+                                             input logic [4:0] code, input logic [31:0] mask);
+    int  low, high, distance;
+    bit  any, low_side;
+    logic [15:0] lost;
+
+    if (^code === 1'bx)
+      return 16'hxxxx;
+    if (mask[code] === 1'b1)
+      return stored;
+
+    any = 0;
+    low = 0;
+    high = 31;
+    for (int k = 0; k < 32; k++)
+      if (mask[k] === 1'b1) begin
+        if (!any)
+          low = k;
+        high = k;
+        any = 1;
+      end
+    low_side = 2 * code < low + high;
+
+    distance = 32;
+    for (int k = 0; k < 32; k++)
+      if (mask[k] === 1'b1 && (k > code ? k - code : code - k) < distance)
+        distance = k > code ? k - code : code - k;
+
+    lost = 16'd0;
+    if (distance == 1) begin
+      if (address == (low_side ? LOW_EXPOSED_WORD : HIGH_EXPOSED_WORD))
+        lost[EXPOSED_BIT] = 1'b1;
+    end else begin
+      lost[code[3:0]] = 1'b1;
+    end
+
+    return low_side ? stored & ~lost : stored | lost;
+  endfunction
 
   // REFERENCE SETTLING
   // Waking restarts the reference from VDD, so it counts as a code change.
@@ -85,12 +184,11 @@ module limnand_macro_model #(
       DOUT <= #(ACCESS_NS) 16'hxxxx;
     end else if (WEN === 1'b1) begin
       memory[ADDR] = DIN;
+      record(ADDR, DIN, WROTE_CHECKER, WROTE_INVERSE);
     end else if (REN === 1'b1) begin
       reading = 1'b1;
-      word = memory[ADDR];
-      // One bit a code, so that a compare blind to any bit passes some failing code.
-      if (PASS_MASK[dac_code] !== 1'b1)
-        word = word ^ (16'd1 << dac_code[3:0]);
+      record(ADDR, memory[ADDR], READ_CHECKER, READ_INVERSE);
+      word = read_back(memory[ADDR], ADDR, dac_code, PASS_MASK);
       if ($realtime - code_change < SETTLE_NS)
         word = word ^ (16'h8000 >> ADDR);
       if (hold_broken)

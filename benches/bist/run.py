@@ -24,7 +24,7 @@ WINDOW_BENCH = (RIG + [HERE / "tb_window.sv"], "tb_window")
 WINDOW_LINE = re.compile(
     r"window low=(?P<low>\d+) high=(?P<high>\d+) code=(?P<code>\d+) clipped=(?P<clipped>[01]) "
     r"hole=(?P<hole>[01]) none=(?P<none>[01]) done=(?P<done>[01]) cycles=(?P<cycles>\d+) "
-    r"hold=(?P<hold>\d+) unsettled=(?P<unsettled>\d+) takeover=(?P<takeover>[01])")
+    r"hold=(?P<hold>\d+) unsettled=(?P<unsettled>\d+) coverage=(?P<coverage>\d+) takeover=(?P<takeover>[01])")
 
 
 class BenchError(Exception):
@@ -101,6 +101,9 @@ def parse_window(text):
     if result["hold"] or result["unsettled"]:
         raise BenchError(f"{result['hold']} hold violations and {result['unsettled']} accesses "
                          "before VREF settled")
+    if result["coverage"]:
+        raise BenchError(f"{result['coverage']} code and word pairs lack the checkerboard or the inverse, "
+                         "written and read back")
     if not result["takeover"]:
         raise BenchError("the macro inputs did not return to the system after the pass")
     return ("bist low={low} high={high} code={code} clipped={clipped} hole={hole} none={none}"

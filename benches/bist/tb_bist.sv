@@ -11,7 +11,7 @@ module tb_bist;
   // EXPECTED ANSWER
   // Worked out from the mask alone, without the sequencer's registers or arithmetic.
   task automatic check_case(input string name, input logic [31:0] mask);
-    int  low, high, mid, cycles, hold_count, unsettled_count;
+    int  low, high, mid, cycles, hold_count, unsettled_count, coverage_misses;
     bit  any, hole, clipped, takeover_good, miss;
 
     any = 0;
@@ -31,19 +31,19 @@ module tb_bist;
     mid = any ? (low + high) / 2 : 0;
     clipped = any && (low == 0 || high == 31);
 
-    rig.run_pass(mask, cycles, hold_count, unsettled_count, takeover_good);
+    rig.run_pass(mask, cycles, hold_count, unsettled_count, coverage_misses, takeover_good);
 
     miss = rig.done !== 1'b1 || rig.code_low !== low[4:0] || rig.code_high !== high[4:0] ||
            rig.code_mid !== mid[4:0] || rig.clipped !== clipped || rig.hole !== hole ||
            rig.none !== !any || cycles != PASS_CYCLES || hold_count != 0 ||
-           unsettled_count != 0 || !takeover_good;
+           unsettled_count != 0 || coverage_misses != 0 || !takeover_good;
     if (miss)
       failures++;
 
-    $display("%-10s mask %h: low %0d high %0d code %0d clipped %0d hole %0d none %0d done %0d, expected %0d %0d %0d %0d %0d %0d; cycles %0d hold %0d unsettled %0d takeover %0d  %s",
+    $display("%-10s mask %h: low %0d high %0d code %0d clipped %0d hole %0d none %0d done %0d, expected %0d %0d %0d %0d %0d %0d; cycles %0d hold %0d unsettled %0d coverage %0d takeover %0d  %s",
              name, mask, rig.code_low, rig.code_high, rig.code_mid, rig.clipped, rig.hole,
              rig.none, rig.done, low, high, mid, clipped, hole, !any, cycles, hold_count,
-             unsettled_count, takeover_good, miss ? "MISS" : "ok");
+             unsettled_count, coverage_misses, takeover_good, miss ? "MISS" : "ok");
   endtask
 
   // CASES
