@@ -26,6 +26,9 @@ if ! make -C "$flow_home" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" \
 fi
 
 # TIMING, ONE CORNER AT A TIME
+# The violation counts crash OpenSTA 3.1.0 unless report_check_types has run before them,
+# so the order of the last lines matters. check_setup checks only what it is asked for
+# once any option is given, so every option is listed.
 for corner in slow fast; do
   case $corner in
     slow) lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -41,28 +44,28 @@ set_propagated_clock [all_clocks]
 report_parasitic_annotation
 report_checks -path_delay min_max -group_path_count 3 -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-puts "worst setup [format %.3f [worst_slack -max]]"
-puts "worst hold [format %.3f [worst_slack -min]]"
+set setup_clean [check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -no_input_delay -loops -generated_clocks]
+foreach clock [all_clocks] {
+  puts "clock [get_name \$clock] period [get_property \$clock period] sources [llength [get_property \$clock sources]]"
+}
+puts "check_setup clean \$setup_clean"
+puts "max slew violations [sta::max_slew_violation_count]"
+puts "max capacitance violations [sta::max_capacitance_violation_count]"
+puts "max fanout violations [sta::max_fanout_violation_count]"
+puts "worst setup [worst_slack -max]"
+puts "worst hold [worst_slack -min]"
+puts "end of timing"
 EOF
   sta -no_init -exit "$out/sta_$corner.tcl" > "$out/sta_$corner.log" 2>&1 || fail "OpenSTA failed at the $corner corner"
-  setup=$(sed -n 's/^worst setup \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$out/sta_$corner.log")
-  hold=$(sed -n 's/^worst hold \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$out/sta_$corner.log")
-  [ -n "$setup" ] && [ -n "$hold" ] || fail "no slack in $out/sta_$corner.log"
-  grep -q '^Error' "$out/sta_$corner.log" && fail "OpenSTA reported an error at the $corner corner"
-  declare "slack_$corner=$(awk -v a="$setup" -v b="$hold" 'BEGIN { print (a < b) ? a : b }')"
 done
 
-# ROUTING AND ANTENNAS
-drc=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' \
-  "$logs/5_2_route.json") || fail "no routing violation count in $logs/5_2_route.json"
+# ANTENNAS
 cat > "$out/antenna.tcl" <<EOF
 read_db $results/6_final.odb
 puts "antenna violations [check_antennas]"
 EOF
 openroad -no_init -exit "$out/antenna.tcl" > "$out/antenna.log" 2>&1 || fail "antenna check failed"
-antenna=$(sed -n 's/^antenna violations \([0-9][0-9]*\)$/\1/p' "$out/antenna.log")
-[ -n "$antenna" ] || fail "no antenna count in $out/antenna.log"
 
-echo "slack_slow_ns = $slack_slow"
-echo "slack_fast_ns = $slack_fast"
-echo "violations = $((drc + antenna))"
+# JUDGEMENT
+python3 "$here/judge.py" "$out/sta_slow.log" "$out/sta_fast.log" "$logs/5_2_route.json" "$out/antenna.log" \
+  || fail "timing or violations not judged, logs in $out"
