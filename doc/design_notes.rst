@@ -703,6 +703,23 @@ Trim mux, BIST and model
   at commit 4ebd2b4). The row now reads the model's DAC part alone (bench model_dac, 24 s),
   and the faults took 184 s and CI 31 min 6 s (``.ci/run`` at commit 329d3d3). CI is still
   1 min past its aim, which is on signoff/pending.
+- The bist bench's macro model failed a code by flipping one bit whatever was stored. A
+  copy of the BIST that wrote the checkerboard in both halves of a code, and one that
+  wrote all zeros, both gave failures = 0 (``python3 benches/bist/run.py bench`` on
+  scratch copies). The model now fails by data, with one cell at the failing code next to
+  the window that only the inverse exposes, and records every pattern written and read
+  back. The two copies fail all 10 cases. With the record left out of the verdict, the
+  data alone fails 8 cases of the first copy and 7 of the second.
+- The BIST flow read only worst_slack. With the clock port misnamed in a scratch SDC,
+  OpenSTA 3.1.0 made clk a virtual clock, timed the paths from the system inputs to the
+  macro outputs and gave 6.46 ns of setup slack at the slow corner, under the 20 ns
+  period, while 61 register pins went unclocked and 86 endpoints unconstrained. The
+  slack of about 1e39 appears only when the SDC defines no clock at all. flow/bist/judge.py
+  now fails on check_setup's findings and on any OpenSTA warning as well as on the slack.
+- check_setup checks only what it is asked for once any option is given, so the flow's
+  script lists every option. sta::max_fanout_violation_count and
+  sta::endpoint_violation_count crash OpenSTA 3.1.0 (and OpenROAD 26Q2) when no
+  report_check_types has run before them, so the script keeps that order.
 
 Sleep
 -----

@@ -174,11 +174,9 @@ The second review also raised minor points, each taken into the design as below.
 Third review
 ------------
 
-R16 to R18 and R20 are not built yet. R16 (the model as an independent prediction), R17 (a
-BIST macro model that fails by data, with the fault bist_no_inverse) and R18 (a BIST flow
-that refuses an unconstrained design) belong to the next step of the plan, and R20 (NW.b1
-measured on the placed cells) waits for the core cell that places the drawn blocks
-together.
+R16 and R20 are not built yet. R16 (the model as an independent prediction) belongs to the
+next step of the plan, and R20 (NW.b1 measured on the placed cells) waits for the core cell
+that places the drawn blocks together.
 
 .. list-table::
    :header-rows: 1
@@ -225,16 +223,29 @@ together.
      - Not built yet.
      - Not built yet.
    * - R17
-     - The BIST's macro model fails a code by flipping one bit whatever the data.
+     - The BIST's macro model failed a code by flipping one bit whatever the data, so a
+       BIST that skipped the inverse or wrote all zeros passed every case of the bench.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - The macro model loses read-1 bits below the passing window and read-0 bits above
+       it. At the failing code next to a passing one the only failing cell holds the
+       failing value in the inverse alone. The model records the patterns written and read
+       back, and the bench counts a code and word without both as a miss.
+     - Row bist_bench and the window run of model_bist. The planted fault
+       bist_no_inverse must fail bist_bench (10 of 10 cases), and
+       tests/test_macro_model_data.py holds the failing side, the inverse-only cell, the
+       failing codes of six masks and a skipped word. Met.
    * - R18
      - With a missing clock port OpenSTA returns a slack of about 1e39, which the flow
        script takes as a pass, and slew, capacitance and fanout violations are not counted.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - flow/bist/judge.py reads both OpenSTA reports. A slack above the clock period, any
+       check_setup finding, a clock that reaches no port and any OpenSTA warning give an
+       error and no figure. violations adds the slew, capacitance and fanout violations of
+       both corners to the routing and antenna counts.
+     - Rows bist_slack_slow, bist_slack_fast and bist_route. tests/test_bist_judge.py runs
+       the judge on saved reports of the routed BIST, one good pair, one with the clock
+       port missing from the SDC and one with no clock, and on garbled and cut copies.
+       Met.
    * - R19
      - reference_startup measured the bench's 1 us supply ramp, so it could not fail for
        any DAC time constant below about 100 ns.
