@@ -452,18 +452,32 @@ five times the kit macro for an eighth of its bits.
 Read-error model
 ----------------
 
-The model (model/limnand_model.py) takes its parameters from block simulations at each
-corner: the sense instant from control and decoder, the read-0 and read-1 bitlines from the
-extracted array with 16 comparators firing, the whole 32-code DAC transfer, the kick,
-history and offset sigma of one comparator at 0.5 and 0.75 VDD (16 mismatch seeds), the
-supply ripple term and the comparator noise. The noise comes from .noise at the input
-stage's sense operating point, integrated over the race bandwidth, and is an estimate:
-ngspice has no periodic noise analysis and its devices are silent in transient.
+The model (model/limnand_model.py) takes its parameters from block decks run apart at each
+corner (the plain ngspice decks in model/), and no deck holds the whole read path:
 
-The bit-error rate is the error probability of one bit read, averaged over the offset
+- the sense instant t_s from control and decoder with one extracted row as load;
+- the read-1 and read-0 bitlines V_1 and V_0 at t_s, from a read of the extracted array and
+  precharge row with the 16 comparators held in reset;
+- the DAC's static transfer V_ref(k) over all 32 codes, with 16 comparator loads;
+- the kicks, as the signed moves of a read-1 line (held by its keeper), a read-0 line (held
+  by its cell) and VREF when 16 comparators fire, against a copy held in reset, at the SAE
+  50% point of two reads back to back, with the DAC at codes 0 and 31;
+- the trip point, history and offset sigma of one comparator at 0.5 and 0.75 VDD (16
+  mismatch seeds), the supply ripple term and the comparator noise.
+
+The noise comes from .noise at the input stage's sense operating point, integrated over the
+race bandwidth, and is an estimate: ngspice has no periodic noise analysis and its devices
+are silent in transient.
+
+The margin at code k is the smaller of V_1 + kappa_1 - V_ref(k) - kappa_ref and
+V_ref(k) + kappa_ref - V_0 - kappa_0, with each kick taken at V_ref(k) between codes 0 and
+31. The bit-error rate is the error probability of one bit read, averaged over the offset
 draws of the comparators, on the worse of the read-0 and read-1 sides:
-ber = Q(gap / sqrt(sigma_os^2 + sigma_n^2)), where gap is the margin less the kick, the
-history term, the ripple term and half the largest departure of a DAC step from the mean.
+ber = Q(gap / sqrt(sigma_os^2 + sigma_n^2)). Each gap is its margin less the history term,
+the ripple term and half the largest departure of a DAC step from the mean, with the
+nominal trip point V_trip taken from the read-1 gap and added to the read-0 gap (V_trip is
+negative when the comparator leans towards reading a 1). A mismatch sample with no trip
+point within 512 mV counts as a comparator that reads one value, wrong on half the reads.
 A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. Below
 1e-300 the figure is given as its log10.
 
@@ -508,8 +522,7 @@ A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. 
      - 15
 
 Every seed has a trip point at both common modes at every corner, and at ss, 1.0 V and
-0 C every code passes. The model would still leave out of its sigma a seed without a trip
-point, which is listed as open on signoff/pending.
+0 C every code passes.
 
 Trim and BIST
 -------------

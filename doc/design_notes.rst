@@ -721,6 +721,31 @@ Trim mux, BIST and model
   sta::endpoint_violation_count crash OpenSTA 3.1.0 (and OpenROAD 26Q2) when no
   report_check_types has run before them, so the script keeps that order.
 
+Read-error model as a prediction
+--------------------------------
+
+The model's margin used to be the smallest RBL - VREF gap of one transistor run of the whole
+read path, with the DAC transfer shifted onto that run's VREF, so it agreed with the macro
+by construction. The read path is now taken apart into block decks (model/*.sp): the read
+levels with the comparators in reset, the DAC's static transfer, and a kick deck with two
+copies of the sense slice, one firing and one held in reset. We hit these on the way:
+
+- The first kick deck ran its two reads 8 ns apart to save time. Around a stand-in DAC
+  with a 10.9 ns time constant, the second read's VREF kick came out at -26.4 mV against
+  -44.1 mV for the first, because VREF had not recovered from the first read's kick and
+  SAE's fall. The macro's DAC has a time constant of 10 to 15 ns, so the deck keeps the
+  macro's 20 ns cycle (``pytest tests/test_model_decks.py``, kick case).
+- The noise deck's sweep ran from 1 kHz in twentieths of a decade and stopped at the last
+  point below the race bandwidth, which integrated up to 11% less noise power. Around a
+  transconductor of known noise the estimate came out 5.4% low at both race times. The
+  sweep now starts a whole number of twentieths below the bandwidth, so it ends on it.
+- The stand-in gates first switched as ideal thresholds, which turned SAE into a step, so
+  the kick at its 50% point depended on where the time points fell. They now pass the
+  lower of their inputs, which keeps the 100 ps edge.
+- Running the offset bisection on two rigs at once, one at each common mode, in one
+  transient was no cheaper than running them one after the other (7.6 to 8.4 s against
+  7.6 s a seed at ff_hot, with other runs on the machine), so the deck keeps one rig.
+
 Sleep
 -----
 

@@ -174,9 +174,8 @@ The second review also raised minor points, each taken into the design as below.
 Third review
 ------------
 
-R16 and R20 are not built yet. R16 (the model as an independent prediction) belongs to the
-next step of the plan, and R20 (NW.b1 measured on the placed cells) waits for the core cell
-that places the drawn blocks together.
+R20 is not built yet. NW.b1 measured on the placed cells waits for the core cell that places
+the drawn blocks together.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +219,18 @@ that places the drawn blocks together.
      - The model's margin at the fixed code came from a transistor run of the whole read
        path with VREF pinned, so its agreement with the macro could not fail.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - Block decks apart (model/*.sp), none holding the whole read path: V_0 and V_1 from a
+       read of the extracted array with the comparators in reset, the DAC's static
+       transfer, and the signed kicks of a read-1 line, a read-0 line and VREF at the SAE
+       50% point from a firing and a held copy of the sense slice at codes 0 and 31, two
+       reads back to back. The trip point stays in the error rate's gaps, and a mismatch
+       sample with no trip point is searched within 512 mV and then counted as a
+       comparator that reads one value.
+     - Rows model_margin_error (code 15, every corner) and model_margin_codes (codes 0
+       and 31 at tt, against short transistor reads). tests/test_model.py holds the known
+       answer from the ff_hot figures (509.4 mV) and fails with any kick's sign flipped;
+       tests/test_model_decks.py runs every block deck but the two transistor references
+       around stand-ins. Met.
    * - R17
      - The BIST's macro model failed a code by flipping one bit whatever the data, so a
        BIST that skipped the inverse or wrote all zeros passed every case of the bench.
