@@ -53,6 +53,23 @@ R0 RBL0 VDD 10k
 .ends
 """
 
+def deciding_comparator(trip, history, extra=""):
+    """A comparator that compares INP - INM with trip between SAE rising and SAEB falling and
+    holds Q otherwise. The trip point moves by history when Q held a 1 as SAE rose."""
+    return f"""
+.subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
+BTRIP trip VSS V = {trip} + {history} * (V(held) > V(VDD) / 2 ? 1 : 0)
+BDECIDE VSS Q I = V(SAE) > V(VDD) / 2 && V(SAEB) > V(VDD) / 2 ? 0.1 * ((V(INP) - V(INM) > V(trip) ? V(VDD) : 0) - V(Q)) : 0
+CQ Q VSS 1p
+RQ Q VSS 1e9
+BHOLD VSS held I = V(SAE) < V(VDD) / 2 ? 1e-2 * (V(Q) - V(held)) : 0
+CHELD held VSS 1p
+RHELD held VSS 1e9
+BQB QB VSS V = V(VDD) - V(Q)
+{extra}.ends
+"""
+
+
 def run_bench(tmp_path, bench, dac, cut=None, paste=""):
     """The deck benches/BENCH.sp at 1.2 V and trim code 15, with DAC as the body of limnand_dac and CUT made PASTE."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)

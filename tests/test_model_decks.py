@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
+from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, deciding_comparator
 
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -137,18 +137,7 @@ def test_dac_transfer(tmp_path):
 # OFFSET DECK
 # The comparator of tests/test_offset_measure.py, with its trip point and history from
 # the header, so that a seed can move them. A trip point of 1 V is never found.
-OFFSET_CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
-.subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
-BTRIP trip VSS V = {trip_v} + {history_v} * (V(held) > V(VDD) / 2 ? 1 : 0)
-BDECIDE VSS Q I = V(SAE) > V(VDD) / 2 && V(SAEB) > V(VDD) / 2 ? 0.1 * ((V(INP) - V(INM) > V(trip) ? V(VDD) : 0) - V(Q)) : 0
-CQ Q VSS 1p
-RQ Q VSS 1e9
-BHOLD VSS held I = V(SAE) < V(VDD) / 2 ? 1e-2 * (V(Q) - V(held)) : 0
-CHELD held VSS 1p
-RHELD held VSS 1e9
-BQB QB VSS V = V(VDD) - V(Q)
-.ends
-"""
+OFFSET_CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + deciding_comparator("{trip_v}", "{history_v}")
 
 
 def offset_run(tmp_path, trip_mv, history_mv=0.0, search=bench.NOMINAL_SEARCH, history=True, centres=None):

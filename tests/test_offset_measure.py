@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
+from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, deciding_comparator, ngspice
 
 # STAND-IN CELLS
 # Buffers are wires and the delay gate is an RC of 0.3 ns, so SAEB falls about
@@ -11,20 +11,9 @@ from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, ngspice
 # known step when Q held a 1 as SAE rose, which is the history term that the
 # bench reports. From STALL_T on, a source with no solution stops the transient
 # run, after the decision has been made.
-CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + """
-.subckt limnand_comparator INP INM SAE SAEB Q QB VDD VSS
-BTRIP trip VSS V = TRIP_V + HISTORY_V * (V(held) > V(VDD) / 2 ? 1 : 0)
-BDECIDE VSS Q I = V(SAE) > V(VDD) / 2 && V(SAEB) > V(VDD) / 2 ? 0.1 * ((V(INP) - V(INM) > V(trip) ? V(VDD) : 0) - V(Q)) : 0
-CQ Q VSS 1p
-RQ Q VSS 1e9
-BHOLD VSS held I = V(SAE) < V(VDD) / 2 ? 1e-2 * (V(Q) - V(held)) : 0
-CHELD held VSS 1p
-RHELD held VSS 1e9
-BQB QB VSS V = V(VDD) - V(Q)
-BSTALL stall VSS V = time > STALL_T ? (V(stall) > 0.5 ? 0 : 1) : 0
+CELLS = WIRE_BUFFERS + SENSE_ENABLE_CELLS + deciding_comparator("TRIP_V", "HISTORY_V", """BSTALL stall VSS V = time > STALL_T ? (V(stall) > 0.5 ? 0 : 1) : 0
 RSTALL stall VSS 1k
-.ends
-"""
+""")
 
 FIGURES = ("offset_mv", "repeat_mv", "offset_after_one_mv", "history_mv")
 
