@@ -45,19 +45,6 @@ compose addrs values 0 5 10 15 0 5 10 15
 compose datas values 43690 21845 43690 21845 21845 43690 21845 43690
 .include read_check.inc
 .include decision_check.inc
-
-* Back-to-back reads of cycles 4 to 7, macro rails only.
-meas tran iperiph avg vddm#branch from=85n to=165n
-meas tran iarray avg vdda#branch from=85n to=165n
-let idd_ua = -1e6*(iperiph + iarray)
-
-* Energy a cycle from the macro rails, static current included: reads of cycles 4 to 7
-* and writes of the inverse in cycles 8 to 11.
-meas tran iperiph_write avg vddm#branch from=165n to=245n
-meas tran iarray_write avg vdda#branch from=165n to=245n
-let supply = vecmax(v(vdd))
-let read_pj = 1e12*supply*20n*(-iperiph - iarray)
-let write_pj = 1e12*supply*20n*(-iperiph_write - iarray_write)
-print idd_ua read_pj write_pj
+.include supply_check.inc
 .endc
 

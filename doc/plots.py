@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
 SIZE = (5.0, 3.2)
 DPI = 90
+BER_FLOOR = -150  # log10; rates far below it would squash the 1e-9 line into the top edge
 
 
 def fail(message):
@@ -100,8 +101,9 @@ def ber_codes(run, out):
             fail(f"{path} holds {len(rows)} of 32 codes")
         axes.plot([int(row["code"]) for row in rows], [float(row["ber_log10"]) for row in rows], marker=".", label=corner)
     axes.axhline(-9, color="red", linestyle="--", linewidth=1, label="1e-9")
+    axes.set_ylim(BER_FLOOR, 5)
     axes.set_xlabel("code")
-    axes.set_ylabel("log10 bit-error rate")
+    axes.set_ylabel(f"log10 bit-error rate, clipped at {BER_FLOOR}", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, Path(out) / "ber_codes.png")

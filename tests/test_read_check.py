@@ -19,14 +19,17 @@ def dip(level, depth, sense):
     return [(sense - 0.06e-9, level), (sense + 0.05e-9, level + depth), (sense + 0.4e-9, level)]
 
 
-def deck(reads, kicks=None, vref_kicks=None):
+def deck(reads, kicks=None, vref_kicks=None, edges=None, initial=None):
     """Stand-in macro nets for two reads at cycles 0 and 1 (rising edges at 5 and 25 ns).
 
     Each read is (word, data, gaps, delays, wrong_bits): gaps[b] is the correct-side gap
     of bit b at the SAE rise in volts, delays[b] the RWL-to-DOUT delay in seconds.
     kicks[(cycle, bit)] and vref_kicks[cycle] add a dip or bump at the SAE rise.
+    edges[(cycle, bit)] sets the full DOUT edge of that read in seconds (EDGE otherwise),
+    and initial the level of every DOUT before the first read (the complement of its bit
+    otherwise).
     """
-    kicks, vref_kicks = kicks or {}, vref_kicks or {}
+    kicks, vref_kicks, edges = kicks or {}, vref_kicks or {}, edges or {}
     lines = ["read check on known waveforms", "VDD vdd 0 %g" % VDD, ".subckt stand_in vdd"]
     reference = [(0, VREF)]
     for cycle in range(2):
@@ -67,11 +70,13 @@ def deck(reads, kicks=None, vref_kicks=None):
             if bit in wrong:
                 target = 1 - target
             when = 5e-9 + 20e-9 * cycle + 0.5e-9 + delays[bit]
-            points.append((when, state, target))
+            points.append((when, state, target, edges.get((cycle, bit), EDGE)))
             state = target
-        wave = [(0, (1 - first) * VDD)]
-        for when, old, new in points:
-            wave += [(when - EDGE / 2, old * VDD), (when + EDGE / 2, new * VDD)]
+        start = (1 - first) * VDD if initial is None else initial
+        wave = [(0, start)]
+        for number, (when, old, new, edge) in enumerate(points):
+            level = start if number == 0 else old * VDD
+            wave += [(when - edge / 2, level), (when + edge / 2, new * VDD)]
         lines.append(f"VDOUT{bit} dout{bit} 0 " + pwl(wave))
     words = " ".join(str(read[0]) for read in reads)
     datas = " ".join(str(read[1]) for read in reads)
@@ -81,14 +86,15 @@ def deck(reads, kicks=None, vref_kicks=None):
     return "\n".join(lines) + "\n"
 
 
-NAMES = {"errors", "margin_mv", "access_ns", "clk_dout_ns", "kick_rbl_mv", "kick_vref_mv"}
+SPLIT = {"clk_dout_rise_ns", "clk_dout_fall_ns", "dout_rise_ns", "dout_fall_ns"}
+NAMES = {"errors", "margin_mv", "access_ns", "clk_dout_ns", "kick_rbl_mv", "kick_vref_mv"} | SPLIT
 
 
-def run(tmp_path, reads, **kicks):
-    text = ngspice(tmp_path, deck(reads, **kicks), "check.sp", timeout=120).stdout
+def run(tmp_path, reads, expected=NAMES, **options):
+    text = ngspice(tmp_path, deck(reads, **options), "check.sp", timeout=120).stdout
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)", text))
     figures = {name: value for name, value in figures.items() if name in NAMES}
-    assert set(figures) == NAMES, text[-2000:]
+    assert set(figures) == expected, text[-2000:]
     return {name: float(value) for name, value in figures.items()}
 
 
@@ -124,6 +130,43 @@ def test_known_margin_and_access(tmp_path, order):
 def test_gap_on_the_zero_side(tmp_path):
     reads = [read(0, CHECKER, small_bit=6, small_gap=0.05), read(5, INVERSE)]
     assert run(tmp_path, reads)["margin_mv"] == pytest.approx(50, abs=2)
+
+
+# RISE AND FALL
+# CLK crosses half VDD at 5.1 ns and 25.1 ns, and DOUT 0.5 ns after the edge plus its delay.
+# In the checkerboard bit 15 is 1 and bit 1 is 0, so after the inverse bit 15 rises and bit
+# 1 falls, and the other way round after the checkerboard.
+@pytest.mark.parametrize("order", [0, 1])
+def test_clock_to_dout_split_by_edge(tmp_path, order):
+    if order == 0:
+        reads = [read(0, CHECKER, slow_bit=15, slow=2.0e-9), read(5, INVERSE, slow_bit=1, slow=1.5e-9)]
+    else:
+        reads = [read(5, INVERSE, slow_bit=1, slow=1.5e-9), read(0, CHECKER, slow_bit=15, slow=2.0e-9)]
+    figures = run(tmp_path, reads)
+    assert figures["clk_dout_rise_ns"] == pytest.approx(2.4, abs=0.05)
+    assert figures["clk_dout_fall_ns"] == pytest.approx(1.9, abs=0.05)
+    assert figures["clk_dout_ns"] == pytest.approx(2.4, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_edge_each_way(tmp_path, order):
+    # Full edges of 0.5 ns rising and 0.3 ns falling are 0.4 and 0.24 ns from 10 to 90%.
+    reads = [read(0, CHECKER), read(5, INVERSE)]
+    if order == 0:
+        edges = {(0, 15): 0.5e-9, (1, 1): 0.3e-9, (1, 4): 0.2e-9}
+    else:
+        edges = {(1, 0): 0.5e-9, (0, 0): 0.3e-9, (0, 9): 0.2e-9}
+    figures = run(tmp_path, reads, edges=edges)
+    assert figures["dout_rise_ns"] == pytest.approx(0.40, abs=0.02)
+    assert figures["dout_fall_ns"] == pytest.approx(0.24, abs=0.02)
+
+
+def test_unchanged_bits_give_no_split(tmp_path):
+    # DOUT starts between the thresholds and the second read repeats the first, so no edge
+    # runs rail to rail and the split figures are left out rather than read as 0.
+    reads = [read(0, CHECKER), read(0, CHECKER)]
+    figures = run(tmp_path, reads, expected=NAMES - SPLIT, initial=0.6)
+    assert figures["errors"] == 0
 
 
 # KICKS
