@@ -1,7 +1,7 @@
 .subckt limnand_precharge RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PRE_N VDD VSS
 
 * COLUMN 0
-XMPRE0 RBL0 PRE_N VDD VDD sg13_lv_pmos w=0.50u l=0.13u      ; 0.3 ns from 0 V to 95% at sf_cold
+XMPRE0 RBL0 PRE_N VDD VDD sg13_lv_pmos w=0.50u l=0.13u      ; 0.83 ns from 0 V to 95% at sf_cold
 XMKP0 KEEP_N0 RBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u     ; trips near VDD/2
 XMKN0 KEEP_N0 RBL0 VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XMKEEP0 RBL0 KEEP_N0 VDD VDD sg13_lv_pmos w=0.15u l=2.00u   ; 1/13 of a read stack at sf_cold

@@ -32,43 +32,62 @@ Pins
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 70
+   :widths: 20 8 12 60
 
    * - Pin
      - Dir
+     - Input capacitance (fF)
      - Function
    * - CLK
      - in
+     - 4.52
      - Clock. The rising edge latches the inputs and starts the access
    * - ADDR[3:0]
      - in
+     - 2.80
      - Word address, latched at the rising edge
    * - REN, WEN
      - in
+     - 2.80
      - Read and write enables, latched at the rising edge
    * - SLEEP
      - in
+     - 2.80
      - Sleep, latched at the rising edge. High with TEST low: accesses are ignored, DOUT
        and the array hold and the DAC is off
    * - DIN[15:0]
      - in
+     - 2.80
      - Write data, latched at the rising edge
    * - TRIM[4:0]
      - in
+     - 3.75
      - Reference code in normal operation, static
    * - TEST
      - in
+     - 18.44
      - High selects BIST_CODE for the DAC and overrides SLEEP
    * - BIST_CODE[4:0]
      - in
+     - 3.00
      - Reference code in test mode
    * - DOUT[15:0]
      - out
+     -
      - Data of the last read, held through writes and idle cycles. Each bit is an
        sg13g2_buf_2
    * - VDD, VDDA, VSS
      - supply
+     -
      - Periphery, array cells, ground
+
+Input capacitance is the charge that a pin draws over a full rising or falling edge and
+the 2 ns after it, divided by VDD, taking the larger edge and the largest pin of a group
+(pin_cap bench, run P, tt, schematic with no wiring on the pins). It includes the Miller
+charge of the gates that switch behind the pin. The bench holds SLEEP and CLK low, so the
+input latches are transparent. ADDR, DIN, REN, WEN and SLEEP each drive one latch input,
+and TEST drives the five code selectors of the trim mux, their select inverter and the EN
+gate.
 
 .. list-table::
    :header-rows: 1
@@ -108,22 +127,31 @@ Pins
 Timing
 ------
 
-CLK to DOUT runs from CLK crossing half VDD at the macro pin to the last DOUT bit
-settling, into one sg13g2_inv_1 a bit, over the reads whose data differs from the read
-before (pattern bench, reads back to back, code 15).
+CLK to DOUT runs from CLK crossing half VDD at the macro pin to the last DOUT bit crossing
+half VDD. It is taken over the bits whose data differs from the read before, separately
+for the bits that rise and the bits that fall (pattern bench, reads back to back, code 15). The
+DOUT edges are those of the slowest bit in each direction. The pattern bench loads each
+DOUT with one sg13g2_inv_1.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
-   * - Figure (run A, extracted array)
+   * - Into one sg13g2_inv_1 (run T, extracted array)
      - tt
      - ss_hot
      - ff_hot
      - sf_cold
      - fs_hot
      - ss, 1.0 V, 0 C
-   * - CLK to DOUT, worst bit (ns)
+   * - CLK to DOUT, rising bit (ns)
+     - 2.77
+     - 4.26
+     - 2.31
+     - 3.27
+     - 2.59
+     - 4.75
+   * - CLK to DOUT, falling bit (ns)
      - 3.15
      - 4.91
      - 2.57
@@ -133,46 +161,111 @@ before (pattern bench, reads back to back, code 15).
    * - Read wordline to DOUT, read_access (ns)
      - 2.68
      - 4.16
-     - 2.23
+     - 2.22
      - 3.08
      - 2.52
      - 4.59
+   * - DOUT rise, 10 to 90% (ps)
+     - 72
+     - 124
+     - 82
+     - 95
+     - 72
+     - 206
+   * - DOUT fall, 90 to 10% (ps)
+     - 66
+     - 99
+     - 54
+     - 75
+     - 62
+     - 110
+
+With 0.6 pF on every DOUT, the max_capacitance of sg13g2_buf_2 in the kit's Liberty, a short
+read of one word gives the figures below. The 0.6 pF is placed beside the inverter of each
+bit. Read access stays inside the specification's 8 ns at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Into 0.6 pF (run L, extracted array)
+     - tt
+     - ss_hot
+     - ff_hot
+   * - CLK to DOUT, rising bit (ns)
+     - 3.54
+     - 5.61
+     - 2.90
+   * - CLK to DOUT, falling bit (ns)
+     - 3.77
+     - 5.98
+     - 3.07
+   * - Read wordline to DOUT, read_access (ns)
+     - 3.30
+     - 5.24
+     - 2.73
+   * - DOUT rise, 10 to 90% (ns)
+     - 1.81
+     - 2.76
+     - 1.32
+   * - DOUT fall, 90 to 10% (ns)
+     - 1.31
+     - 2.11
+     - 1.09
 
 Inputs are latched at the rising edge of CLK. Every bench changes ADDR, DIN, REN, WEN and
 the code pins 1 ns after the rising edge, so the macro is shown to work with 1 ns of hold
 and 19 ns of setup. Setup and hold have not been characterised below those values.
 
-After TRIM, TEST or BIST_CODE changes, the first access must wait 8 idle cycles (160 ns)
-so that VREF settles. The worst settling to within 2 mV is 63.4 ns at ss_hot (32.7 to 40.6 ns at the other corners), for a step of the
-whole code range or a TEST change through the trim mux with 16 comparators and the
-precharge row on VREF (row test_code_settle, run R). VREF returns to the TRIM code with a
-time constant of at most 14.8 ns at ss_hot when TEST falls (row reference_tau, run R).
+VREF must settle before the first read after a wake-up or a change of the reference code.
+Writes need no wait, because they do not use VREF. A read issued earlier may return wrong
+data but disturbs no cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 34 20
+
+   * - After
+     - Wait before the first read
+     - Settling of VREF to within 2 mV, worst corner
+     - Row, run
+   * - SLEEP falls
+     - 8 cycles (160 ns)
+     - 54.6 ns at ss_hot, from EN rising with VREF at VDD
+     - wakeup_settle, run R
+   * - TRIM, TEST or BIST_CODE changes
+     - 8 idle cycles (160 ns)
+     - 63.4 ns at ss_hot, for a step of the whole code range or a TEST change through the
+       trim mux
+     - test_code_settle, run R
+
+Both settling figures hold 16 comparators and the precharge row on VREF. At the other
+corners a wake-up settles in 23.1 to 34.3 ns and a code step in 32.7 to 40.6 ns. When TEST
+falls, VREF returns to the TRIM code with a time constant of at most 14.8 ns at ss_hot (row
+reference_tau, run R).
+
+SLEEP is taken by the same latch as REN and WEN, which is transparent while the clock is
+low. With the clock stopped low a change of SLEEP therefore acts at once. Reads of the
+checkerboard and its inverse 8 cycles after SLEEP falls give 0 errors at ss_hot and
+sf_cold, and a read and a write issued while asleep leave DOUT and the array unchanged
+(rows wakeup_read_errors and wakeup_asleep_ignored, run A).
 
 At power-up VREF comes within 2 mV of its level at most 32.1 ns after the end of a 10 ns
 supply ramp, at ss_hot (row reference_startup_fast, run R). On a 1 us ramp it follows VDD
 through the decoupling split and settles 48.2 to 49.5 ns after VDD passes 95% (row
 reference_startup, run R).
 
-After SLEEP falls, the first read must also wait 8 cycles (160 ns). Writes may come at
-once, because they do not use VREF. A read issued earlier may return wrong data but
-disturbs no cell. SLEEP is taken by the same latch as REN and WEN, which is transparent
-while the clock is low, so with the clock stopped low a change of SLEEP acts at once. From
-EN rising, VREF comes within 2 mV of the code-15 level from VDD in at most 54.6 ns at
-ss_hot (row wakeup_settle, run R). Reads of the checkerboard and its inverse 8 cycles
-after SLEEP falls give 0 errors at ss_hot and sf_cold, and a read and a write issued
-while asleep leave DOUT and the array unchanged (rows wakeup_read_errors and
-wakeup_asleep_ignored, run A).
-
 Figures at every corner
 -----------------------
 
-Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 C), sf_cold
-(sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C), with the kit's worst-case passives at the
-1.08 V corners and best-case at the 1.32 V corners. Extracted means the drawn array and
-precharge row from their extracted netlists (capacitance only) inside the schematic
-periphery. Every figure in this section comes from run A, except the array leakage at tt,
-ss_hot, sf_cold and fs_hot, which comes from run B, and the start-up, tau, code-step and
-wake-up rows, which come from run R. The runs are listed at the end.
+Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ff_hot (ff, 1.32 V, 85 C),
+sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C), with the kit's worst-case
+passives at the 1.08 V corners and best-case at the 1.32 V corners. Extracted means the
+drawn array and precharge row from their extracted netlists (capacitance only) inside the
+schematic periphery. Every figure in this section comes from run A, with three exceptions.
+The array leakage at tt, ss_hot, sf_cold and fs_hot comes from run B, the start-up, tau,
+code-step and wake-up rows from run R, and the kick from run T. The runs are listed at the
+end.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +295,7 @@ wake-up rows, which come from run R. The runs are listed at the end.
    * - Read access (ns)
      - 2.68
      - 4.16
-     - 2.23
+     - 2.22
      - 3.08
      - 2.52
      - 8 or less, extracted
@@ -217,9 +310,9 @@ wake-up rows, which come from run R. The runs are listed at the end.
      - 57.2
      - 47.5
      - 85.9
-     - 43.5
+     - 43.4
      - 77.5
-     - printed, extracted
+     - printed, extracted (run T)
    * - Array leakage (nA)
      - 7.8
      - 4.8
@@ -395,6 +488,46 @@ bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle a
      - 29.2
      - 46.6
 
+The current of each rail is averaged over the same four cycles of reads and of writes
+(pattern bench, run T). VDDA feeds only the array cells, which draw from it in writes and
+by leakage, so in reads it carries at most 0.24 uA, at ff_hot. The VDD and VDDA read
+currents add up to the supply_current row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Rail current, average (run T)
+     - tt
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - VDD, reads back to back (uA)
+     - 337.7
+     - 267.9
+     - 435.0
+     - 281.0
+     - 399.6
+   * - VDDA, reads back to back (uA)
+     - 0.02
+     - 0.00
+     - 0.24
+     - 0.02
+     - 0.09
+   * - VDD, writes (uA)
+     - 128.4
+     - 96.9
+     - 164.7
+     - 109.3
+     - 147.1
+   * - VDDA, writes (uA)
+     - 2.48
+     - 1.98
+     - 2.66
+     - 2.54
+     - 2.43
+
 Standby currents are taken with the clock stopped low, every cell at 0 (the array's
 worst pattern at ff_hot) and the inputs low, after the currents have settled (standby
 bench, run A). With SLEEP high the DAC is off. With SLEEP low it draws its static current
@@ -448,6 +581,51 @@ RM_IHPSG13_1P_256x8_c3_bm_bist in the kit, section Power Characteristics), which
 151 and 44.5 nA. Its corners do not share temperatures with Limnand's, and its figure
 covers both of its supplies. Limnand asleep at tt draws 114.6 nA on both rails, about
 five times the kit macro for an eighth of its bits.
+
+Views
+-----
+
+Limnand is delivered so far as transistor-level SPICE with two drawn cells. The views that
+an integration flow needs beyond SPICE are not made yet, and each is listed on
+signoff/pending under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - View
+     - State
+     - Where, or why not yet
+   * - Schematic SPICE of every block
+     - exists
+     - cells/, one block a file, hand-written except the array netlist, which
+       cells/gen_array.py types out. cells/limnand_macro.spice places the blocks
+   * - GDS of the array and the precharge row
+     - exists
+     - Drawn by layout/limnand_array.py and layout/limnand_precharge.py (``make gds``, into
+       build/gds/, not committed). DRC and LVS clean with the kit's deck
+   * - Extracted netlists of the array and the precharge row
+     - exists
+     - ``signoff extract signoff/limnand_array.toml limnand_array`` (and
+       limnand_precharge), capacitance only. Every bench that holds the array simulates them
+   * - Behavioural macro model
+     - exists, for the BIST benches only
+     - benches/bist/limnand_macro_model.sv. Its failing codes come from a mask set by each
+       bench, and its access delay and hold window are parameters
+   * - GDS of the whole macro
+     - not yet (view_gds)
+     - The comparators, DAC, write drivers, sense timer, decoder, control and trim mux are
+       not drawn
+   * - LEF abstract
+     - not yet (view_lef)
+     - Written by Magic from the core cell, which does not exist yet
+   * - Liberty timing model
+     - not yet (view_liberty)
+     - The figures of this datasheet come from single runs, not from a characterisation
+       over input slew and load, and setup and hold are not characterised
+   * - Verilog model for integration
+     - not yet (view_verilog)
+     - Needs the timing of this datasheet with setup and hold checks
 
 Read-error model
 ----------------
@@ -554,27 +732,29 @@ Curves
 .. image:: dac_transfer.png
    :alt: DAC transfer at the five corners
 
-VREF against code at the five corners (dac bench, run A).
+VREF against code at the five corners (dac bench, run F).
 
 .. image:: trim_margin.png
    :alt: Read margin against trim code
 
-Read margin against trim code at tt on the extracted array (run C).
+Read margin against trim code at tt on the extracted array (run C). The record was made
+before the sense timer and the present comparator sizes.
 
 .. image:: corners.png
    :alt: Read margin and access against corner
 
-Read margin and read access at the five corners, fixed code 15, extracted array (run A).
+Read margin and read access at the five corners, fixed code 15, extracted array (run F).
 
 .. image:: ber_codes.png
    :alt: Bit-error rate against code from the model
 
-log10 of the bit-error rate against code at the five corners (model, run A).
+log10 of the bit-error rate against code at the five corners (model, run F). Rates below
+1e-150 run off the bottom of the axis, so that the 1e-9 line stays in view.
 
 .. image:: limnand_array.png
    :alt: Drawn 16 x 16 array
 
-The drawn 16 x 16 array (``make plots``).
+The drawn 16 x 16 array, with a 10 um scale bar (``make plots``).
 
 Beside the kit's SRAM macros
 ----------------------------
@@ -599,23 +779,23 @@ cycle.
      - 4096
      - 2048
    * - Clock to DOUT, typical (ns)
-     - 2.95 (tt, 1.2 V, 27 C)
+     - 2.77 rising, 3.15 falling (tt, 1.2 V, 27 C, run T)
      - 3.02 rising, 2.95 falling (1.2 V, 25 C)
      - 3.00 rising, 2.93 falling (1.2 V, 25 C)
    * - Clock to DOUT, slow (ns)
-     - 4.61 (ss, 1.08 V, 85 C)
+     - 4.26 rising, 4.91 falling (ss, 1.08 V, 85 C, run T)
      - 5.06 (1.08 V, 125 C)
      - 5.03 (1.08 V, 125 C)
    * - Clock to DOUT, fast (ns)
-     - 2.41 (ff, 1.32 V, 85 C)
+     - 2.31 rising, 2.57 falling (ff, 1.32 V, 85 C, run T)
      - 1.86 (1.32 V, -55 C)
      - 1.84 (1.32 V, -55 C)
    * - Energy per access, typical (pJ)
-     - 6.47 read, 3.12 write
+     - 8.10 read, 3.14 write (run A)
      - 20.31
      - 13.29
    * - Standby, typical
-     - 106 nW asleep (88.4 nA), 47 uW with SLEEP low
+     - 138 nW asleep (114.6 nA), 47 uW with SLEEP low (run A)
      - 49.5 nW
      - 24.75 nW
    * - Area (um2)
@@ -644,8 +824,20 @@ Runs
      - ``signoff sim signoff/limnand.toml leakage --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0``
      - the five corners
    * - C
-     - ``make trim JOBS=3`` (record trim/record.csv)
+     - ``make trim JOBS=3`` on commit 4ebd2b4 (record trim/record.csv), before the sense timer and the present comparator sizes
      - tt
    * - R
      - ``signoff sim signoff/limnand.toml startup test_code wakeup dac --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` on commit 8a15580, with the sense timer's replica input on VREF
      - the five corners
+   * - F
+     - ``.ci/run`` on commit f83dc9f, as run A. Curves: ``make datasheet-plots RUN=build/signoff/limnand``
+     - as run A
+   * - T
+     - ``signoff sim signoff/limnand.toml pattern --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 1``, design of commit f83dc9f with the split CLK to DOUT, DOUT edges and rail currents
+     - the five corners and ss_hot at 1.0 V, 0 C
+   * - L
+     - ``signoff sim signoff/limnand.toml dout_load --corner tt,ss_hot,ff_hot --samples 0 -j 1``, short read with 0.6 pF on every DOUT
+     - tt, ss_hot, ff_hot
+   * - P
+     - ``signoff sim signoff/limnand.toml pin_cap --corner tt --samples 0``, charge on each input pin
+     - tt

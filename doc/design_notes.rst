@@ -11,7 +11,8 @@ Array and bitline periphery
 
 - The first array, with 0.4 um pull-downs, leaked 502.6 nA at ff_hot. NMOS off current in
   SG13G2 grows with width above 0.2 um, so the pull-down was narrowed to 0.3 um (cell
-  ratio 1.5) and the array now leaks 453.6 nA (leakage bench, ff_hot).
+  ratio 1.5). The drawn array now leaks 450.9 nA at ff_hot (row array_leakage in the CI
+  run of commit f83dc9f).
 - Lengthening NMOS to cut leakage backfires in this kit: at ff_hot a 0.2 um wide NMOS
   leaks 0.43 nA at L = 0.13 um and 1.47 nA at L = 0.2 um (reverse short-channel effect).
   Every NMOS of the cell stays at minimum length and only the pull-up PMOS are long.
@@ -158,6 +159,12 @@ Macro benches
   and WDE and keep the latches shut past the run; the decoder bench at tt gives 0 errors
   and 0.42058 ns as before (``signoff sim signoff/limnand.toml decoder --corner tt
   --samples 0``).
+- The first input-pin deck integrated each pin's source current on 1 pF with 1e15 Ohm to
+  ground. The pins' DC current left those nodes near -2e4 V, and at reltol 1e-3 the
+  femtocoulombs of one edge were lost in the step error: every pin read 0 or 8.3 fF. The
+  meter is now 10 fF with 100 MOhm (0.1 V per fC, a 1 us time constant against the 2 ns
+  windows), and a stand-in with known capacitors reads within 0.2%
+  (tests/test_pin_cap_measure.py).
 - In CI one sense_range mismatch sample (tt, sample 5) stopped with 'Timestep too small'
   on the internal node of a code buffer at 14.5 ns, as the 16 comparators fired, and the
   bench went on to count 16 errors from the cut-off waveforms. The bench now limits the
@@ -171,14 +178,17 @@ Macro benches
 Trim
 ----
 
-- The first trim sweep (``make trim``, tt) passed at every code, with the smallest read
-  margin 230 mV at code 0 and 603 mV near code 27, so the window [0, 31] is clipped at
-  both ends and code_mid = 15 comes from the DAC's range. The plan expected the read-1
-  edge near code 0, but the DAC's top gap came out at 219 mV rather than about 150 mV.
-  The decks use code 15. The clipped window is a property of the design rather than an
-  unmet figure: every code reads at tt, code 0 still leaves a read-1 gap of 230 mV, and
-  code_mid is set by the DAC's range, not by a read edge. The sweep was made on the
-  schematic array before it was drawn and has not been repeated on the extracted one.
+- The first trim sweep (``make trim``, tt, schematic array) passed at every code, with
+  the smallest read margin 230 mV at code 0 and 603 mV near code 27. The window [0, 31]
+  is clipped at both ends and code_mid = 15 comes from the DAC's range. The plan expected
+  the read-1 edge near code 0, but the DAC's top gap came out at 219 mV rather than about
+  150 mV. The clipped window is a property of the design rather than an unmet figure,
+  and the decks use code 15.
+- The sweep was redone on the extracted array and precharge row at commit 4ebd2b4
+  (``make trim JOBS=3``, tt). That run is the record trim/record.csv: 0 errors at every
+  code, a margin of 227.2 mV at code 0 and 599.6 mV at code 27, and code_mid = 15. It
+  predates the sense timer and the present comparator sizes, so it does not describe the
+  present comparator, and it has not been run again.
 
 Layout of the array and precharge row
 -------------------------------------

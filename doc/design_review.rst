@@ -122,9 +122,10 @@ the fix taken and the test or run that covers it.
      - KLU for every deck but the two leakage decks (SPARSE, on which KLU stops on the
        extracted array), the ripple bench reads preset words without an operating point,
        faults aim at rows held at one corner, mismatch samples are capped.
-     - The README's run-time table, from the CI run: 31 min 6 s of wall time on 8 cores
-       with the model, BIST flow and their faults, 1 min past the aim. The CI time and
-       the pattern and model benches' time a run are on signoff/pending.
+     - The README's run-time table. The CI run of commit f83dc9f took 42 min 35 s of wall
+       time on 8 cores (263 CPU-min) with the model, the BIST flow, the sleep benches and
+       their faults, 12.6 min past the aim. The CI time is on signoff/pending as
+       cpu_budget.
    * - R11
      - The model held VREF only near the fixed code and offset at one common mode, so it
        could not give the BIST its 32-code window.

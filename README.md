@@ -1,10 +1,14 @@
 # Limnand
 
-Limnand is a 16-word by 16-bit 8T SRAM hard macro on IHP SG13G2 for a wearable biosignal
-chip. It reads at 50 MHz from a 1.08 to 1.32 V core supply over 0 to 85 C. Every read
-bitline is resolved by a clocked comparator made only of NAND2 gates, against one
-reference from a 5-bit NAND contention DAC that tracks VDD. The reference code is found
-once at 1.2 V and 27 C (`make trim`) and then held fixed.
+Limnand is a 16-word by 16-bit SRAM hard macro on IHP SG13G2 for a wearable biosignal
+chip. It is built from 8T cells with a decoupled read port. It reads at 50 MHz from a 1.08
+to 1.32 V core supply over 0 to 85 C.
+
+Every read bitline is resolved by a clocked comparator made only of NAND2 gates. The
+sixteen comparators share one reference, VREF, from a 5-bit NAND contention DAC that
+tracks VDD. The reference code is found once at 1.2 V and 27 C (`make trim`) and then held
+fixed on the TRIM pins. In test mode the BIST steps the code through a mux, and SLEEP turns
+the DAC off while the macro is idle.
 
 ```
        TRIM[4:0] TEST BIST_CODE[4:0]          CLK REN WEN SLEEP ADDR[3:0] DIN[15:0]
@@ -30,27 +34,155 @@ once at 1.2 V and 27 C (`make trim`) and then held fixed.
                             | SAQ[15:0] -> sg13g2_buf_2 -> DOUT[15:0]
 ```
 
+## Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| CLK | in | 50 MHz clock. The rising edge starts the access |
+| ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
+| TRIM[4:0] | in | Fixed reference code, static |
+| SLEEP | in | Latched at the rising edge with REN and WEN. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
+| TEST | in | High selects BIST_CODE for the DAC instead of TRIM, and overrides SLEEP. Wait 8 cycles after it or BIST_CODE changes |
+| BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
+| DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2, with a max_capacitance of 0.6 pF in the kit's Liberty. The comparator's SR latch drives only that buffer, and its other output drives an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
+| VDD, VDDA, VSS | supply | Periphery, array cells, ground |
+
+The datasheet gives the input capacitance of each pin, CLK to DOUT, the DOUT edges, the
+waits and the views that exist (Limnand 16 x 16 SRAM macro datasheet, sections Pins,
+Timing and Views).
+
+## Design
+
+Each column has an 8T cell stack with a single-ended read bitline (RBL). While CLK is low
+the input latches are transparent and every RBL is precharged. WBL and WBLB are held high,
+and the comparators are in reset with their outputs held.
+
+At the rising edge the latches close and the decoder raises one read or one write
+wordline. In a read, SAE rises five sg13g2_dlygate4sd3 cells after the gated read enable.
+Each comparator then sets its SR latch (SAQ = 1 for RBL above VREF). REN with WEN is a
+write, and DOUT keeps the last read.
+
+The sense timer ends the comparator window. It holds a replica of the comparator's
+VREF-side input stage and drive gate, and SAEB falls once the replica's race is done. SAEB
+then forces every core to finish. The replica's input NMOS is 0.7 of the comparator's
+width, so its race ends after every comparator's. The window thus stretches with the race
+at low VREF and at slow corners.
+
+The falling edge is ordered by a replica of the wordline path in control (the same enable,
+buffer and and3_2 gates into an estimated wordline load). HOLD stays high until the
+replica has fallen. Only then does precharge return, do the input latches open and does the
+write-driver enable WDE drop. Inputs may therefore change right after the hold time while
+CLK is still high.
+
+| Block | File | Sizing |
+|---|---|---|
+| Array | cells/limnand_array.spice (from cells/gen_array.py), drawn by layout/limnand_array.py | Pull-up 0.15/0.30, pull-down 0.30/0.13, write access 0.20/0.13, read driver 0.40/0.13, read access 0.20/0.13 (um) |
+| Precharge | cells/limnand_precharge.spice, drawn by layout/limnand_precharge.py | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
+| Write driver | cells/limnand_write_driver.spice | PMOS hold WBL and WBLB high, NMOS stacks of 0.6/0.13 pull one low with WDE |
+| Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 with EN on their B input against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
+| Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 2.0/0.7 (1.4 um2), input PMOS 1.2/1.0, SAE NMOS 4.0/0.13 on the upper side, drive pair 4.0/0.5, core 1.5/0.25 |
+| Sense timer | cells/limnand_sense_timer.spice | SAE buffer, a replica of the comparator's input NAND (input NMOS 1.4/0.7) on VREF and of its drive gate, and the NAND2 and buffer that make SAEB |
+| Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
+| Control | cells/limnand_control.spice | sg13g2 latches (REN and WEN with a reset from EN), EN = TEST or not SLEEP, enable gating, the SAE delay chain, wordline replica |
+| Trim mux | cells/limnand_trim_mux.spice | An sg13g2_a22oi_1 and an sg13g2_nor2_1 a bit, D = EN and (TEST ? BIST_CODE : TRIM) |
+| Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE, EN) and the DOUT buffers |
+
+The drawn cells carry no estimated wire load in their schematics, and every bench
+simulates their extracted netlists. The row wires outside them keep estimated loads from a
+3.5 um column pitch and the tech LEF's capacitance per um. The control block has one port
+more than the Blocks table of the Limnand architecture, WDE. The write drivers must release
+after the wordlines fall, while WE itself drops with CLK.
+
+### Sleep
+
+SLEEP is latched with REN and WEN in the same latch, which is transparent while HOLD is
+low. While the latched SLEEP is high and TEST is low, control holds EN low. EN clears the
+REN and WEN latches, so no wordline rises and DOUT and the array keep their data. The DAC's
+always-on units take EN on their B input, and the trim mux gates every code bit with it.
+Every stack of the DAC is then open and VREF rests at VDD. TEST overrides SLEEP, so a power
+manager that holds SLEEP cannot cut a BIST pass short.
+
+We take EN from the latch rather than from the pin. While CLK is high the latch holds, so
+SLEEP cannot move VREF or cut an access in flight. Once the clock stops low the latch is
+transparent. SLEEP held high after the last rising edge then keeps the DAC off, and SLEEP
+falling while the clock is stopped wakes the DAC at once. After SLEEP falls the first read
+must wait 8 cycles, as after a TEST or BIST_CODE change. Writes do not use VREF and may
+come at once.
+
+### Trim window
+
+The trim record (trim/record.csv) is the sweep of commit 4ebd2b4 (`make trim JOBS=3`, tt,
+extracted array and precharge row, 62 min of wall time). It reads without error at every
+code from 0 to 31. The window is therefore clipped at both ends, and code_mid = 15 is set by
+the DAC's range, not by a read edge. The margin is 227 mV at code 0, where VREF sits about
+220 mV below VDD, and peaks at 600 mV at code 27.
+
+This is a property of the design. The plan expected a read-1 edge near code 0, but the
+DAC's top gap came out at about 220 mV rather than 150 mV. Every bench uses code 15. The
+sweep was made before the self-timed sense window and the present comparator sizes, and
+has not been run again since.
+
+### Trim mux, BIST and read-error model
+
+The trim mux (cells/limnand_trim_mux.spice) feeds the DAC from BIST_CODE while TEST is high.
+The BIST (rtl/limnand_bist.sv) sweeps all 32 codes against checkerboard and inverse on
+every word and returns the middle of the passing window. Its benches run in Icarus against
+a behavioural macro (benches/bist/). flow/bist/run.sh takes it through the kit's stock
+OpenROAD flow.
+
+The read-error model (model/limnand_model.py) predicts the margin and bit-error rate at
+every code from block simulations at each corner. model/bench.py compares it with a
+transistor run of the whole macro and runs the BIST against the model's window. The macro
+model of the bist bench corrupts every read at a failing code, so it would not catch a
+BIST that skipped the inverse pattern. A stuck-at cell model would.
+
+## Layout
+
+The array and the precharge row are drawn by klayout.db scripts under the kit's ordinary
+logic rules (`make gds`, build/gds/). The rest of the macro is not drawn yet.
+
+| Cell | Area | Per bit | Drawn in |
+|---|---|---|---|
+| limnand_array, 16 x 16 8T cells with tie rows at the top, middle and bottom | 2643.3 um2 (57.40 x 46.05 um) | 10.3 um2 | layout/limnand_array.py |
+| limnand_precharge, 16 precharge PMOS, keepers and their inverters, ptap and ntap strips | 350.18 um2 (56.48 x 6.20 um) | | layout/limnand_precharge.py |
+| The kit's RM_IHPSG13_1P_256x8, its smallest compiled SRAM, whole macro with periphery | 17,547 um2 (74.10 x 236.80 um) for 2048 bits | 8.57 um2 | the macro's datasheet in the kit, Area line of its title block |
+
+Areas are signoff's CELL.area_um2 from the CI run below. The 8T cell is 3.5 x 2.6 um
+(9.1 um2), placed 16 by 16 with mirrored rows. Wordlines run on Metal3, bitlines and VDDA
+on Metal2. The kit's macro includes its decoder, sense and I/O, so its figure is set beside
+the bare array only to show the scale. Limnand's own periphery is not drawn.
+
+![Drawn 16 x 16 array](doc/limnand_array.png)
+
+![Drawn precharge row](doc/limnand_precharge.png)
+
+Extracted line loads (`signoff extract signoff/limnand_array.toml limnand_array`) are RBL
+15.3 fF, WBL 17.8 fF, WBLB 13.0 fF, WWL 17.6 fF and RWL 15.8 fF. That is about four times
+the 3.9 fF that the schematic had estimated.
+
 ## Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 280cf77 with
-an empty HOME (`make test`, which runs `signoff run signoff/limnand.toml` and `signoff run
-signoff/limnand_array.toml`), at the corner given and the fixed trim code 15. The
-datasheet (doc/datasheet.rst) gives the figures of every row at every corner. The benches
-that hold the array (pattern, words, ripple, read_short, leakage) simulate the extracted
-netlists of the drawn array and precharge row inside the schematic periphery; signoff
-labels these rows "met on the schematic" because the periphery is not drawn. The other
-benches (offset, sense_range, dac, startup, decoder, test_code, wakeup) hold no drawn cell
-and run on the schematic. The model bench simulates the extracted array in its read path
-and its transistor reference. Verdicts: SIGNOFF OPEN for limnand (spec 39 of 40, faults
-4 of 4), with standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for
-limnand_array.
+an empty HOME, at the corner given and the fixed trim code 15. The run calls `make test`,
+which runs `signoff run signoff/limnand.toml` and `signoff run signoff/limnand_array.toml`.
+The datasheet gives the figures of every row at every corner.
+
+The benches that hold the array (pattern, words, ripple, read_short, leakage) simulate the
+extracted netlists of the drawn array and precharge row inside the schematic periphery.
+signoff labels these rows "met on the schematic" because the periphery is not drawn. The
+other benches (offset, sense_range, dac, startup, decoder, test_code, wakeup) hold no
+drawn cell and run on the schematic. The model bench simulates the extracted array in its
+read path and its transistor reference.
+
+Verdicts: SIGNOFF OPEN for limnand (spec 39 of 40, faults 4 of 4), with
+standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for limnand_array.
 
 | Row | Limit | Result | Netlist | Corner |
 |---|---|---|---|---|
 | function_tt, pattern errors | 0 bits | 0 | extracted array | tt |
 | function, pattern errors | 0 bits | 0 at every corner | extracted array | tt, ss_hot, ff_hot, sf_cold, fs_hot |
 | read_margin | 80 mV or more | 406.5 mV (tt 489.4, ss_hot 435.6, ff_hot 512.0, fs_hot 555.8) | extracted array | sf_cold |
-| read_access | 8 ns or less | 4.16 ns (tt 2.68, ff_hot 2.23, sf_cold 3.08, fs_hot 2.52) | extracted array | ss_hot |
+| read_access | 8 ns or less | 4.16 ns (tt 2.68, ff_hot 2.22, sf_cold 3.08, fs_hot 2.52) | extracted array | ss_hot |
 | comparator_offset, sigma of 40 samples | 12 mV or less | 3.82 mV at 0.5 VDD, 7.90 mV at 0.75 VDD (run S) | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
@@ -64,14 +196,16 @@ limnand_array.
 | function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
 | bit_error_rate (stretch) | 1e-9 or less | 10^-1408 at sf_cold (10^-1465 to 10^-2259 elsewhere); signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
 
-The drawn cells (signoff/limnand_array.toml): DRC and LVS clean for both cells, with the
-kit's deck (density and antenna rules not run); array_leakage 450.9 nA at ff_hot on the
-extracted array alone; precharge_time, RBL from ground to 95% of VDD through the drawn
-precharge row loaded by the extracted array and 16 comparator inputs, 1.08 ns at ss_hot
-(0.55 to 1.08 ns over tt, ss_hot, ff_hot and sf_cold) against 2 ns. layout/rules.py
-measures the two kit rules that the deck does not judge: the largest distance from N+ to
-a ptap is 10.95 um in the array and 0.60 um in the precharge row (LU.b, 20 um), and the
-only wide line, in the array, keeps 0.225 um on Metal1 (0.22 um).
+The drawn cells (signoff/limnand_array.toml) are DRC and LVS clean with the kit's deck
+(density and antenna rules not run). array_leakage is 450.9 nA at ff_hot on the extracted
+array alone. precharge_time takes RBL from ground to 95% of VDD through the drawn
+precharge row, loaded by the extracted array and 16 comparator inputs. It is 1.08 ns at
+ss_hot (0.55 to 1.08 ns over tt, ss_hot, ff_hot and sf_cold) against 2 ns. The CI run of
+commit f83dc9f gives 1.18 ns at ss_hot (0.61 to 1.18 ns, 0.83 ns at sf_cold).
+
+layout/rules.py measures the two kit rules that the deck does not judge. The largest
+distance from N+ to a ptap is 10.95 um in the array and 0.60 um in the precharge row (LU.b,
+20 um). The only wide line, in the array, keeps 0.225 um on Metal1 (0.22 um).
 
 The project's own rows:
 
@@ -99,38 +233,44 @@ The project's own rows:
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
 
 Run R is `signoff sim signoff/limnand.toml startup test_code wakeup dac --corner
-tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0` on commit 8a15580, after the sense timer's
-replica input was added to VREF's load in those four decks; the DAC rows did not change.
-On the 1 us ramp of reference_startup VREF follows VDD through the decoupling split, so
-that figure measures the ramp. reference_startup_fast ramps the supply in 10 ns and times
-VREF from the ramp's end. words_distinct writes and reads eight addresses a run, starting
-from preset storage.
+tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0` on commit 8a15580. It follows the addition of
+the sense timer's replica input to VREF's load in those four decks, and the DAC rows did
+not change. On the 1 us ramp of reference_startup VREF follows VDD through the decoupling
+split, so that figure measures the ramp. reference_startup_fast ramps the supply in 10 ns
+and times VREF from the ramp's end. words_distinct writes and reads eight addresses a run,
+starting from preset storage.
 
-The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant: a
-read-1 RBL rises by 57.2 mV at tt and by 43.5 to 85.9 mV over the corners (85.9 at
-ff_hot), and VREF moves by 17.4 to 30.1 mV. The plan allowed 20 mV on the bitline. The
-comparator that meets the plan's offset raised the kick from 41.2 and 62.0 mV, and a read
-now costs 8.10 pJ at tt against 6.47 pJ. Every margin is still above 400 mV, and the kick
-is on signoff/pending.
+The pattern bench prints the kick from the SAE rise to 0.5 ns past the sense instant. In
+the CI run of commit f83dc9f a read-1 RBL rises by 57.2 mV at tt and by 43.4 to 85.9 mV
+over the five corners (85.9 at ff_hot), and VREF moves by 17.4 to 30.1 mV. The stretch run
+at ss_hot, 1.0 V and 0 C, which is not one of the corners, gives 31.5 and 15.9 mV. The
+project's own budget allowed 20 mV on the bitline (Limnand architecture, first version,
+section Budgets). The comparator that meets the 9 mV offset budget (Limnand architecture,
+section Budgets) raised the kick from 41.2 and 62.0 mV at tt and ff_hot. A read now costs
+8.10 pJ at tt against 6.47 pJ. Every margin is still above 400 mV, and the kick is on
+signoff/pending.
 
-The offset bench also bisects after a read-1: the comparator's history term has a mean of
+The offset bench also bisects after a read-1. The comparator's history term has a mean of
 -0.35 and 0.24 mV over the 40 samples at 0.5 and 0.75 VDD. Offset sigma is inside the
-plan's 9 mV at both common modes. Run S is the offset bench's 40 seeds after its SAE load
+9 mV budget at both common modes. Run S is the offset bench's 40 seeds after its SAE load
 was raised from 95 to 180 fF to match the macro's SAE edge (copies of the CI run's sample
-decks with that load, same seeds; Design notes, section Benches of the self-timed window).
-With the 95 fF load the CI run gave 3.84 and 7.25 mV, and `make offset-seeds` 4.21 and
-6.66 mV over 200 seeds (standard errors 0.21 and 0.33 mV, record sense/offset_seeds.md,
-not yet rerun with 180 fF). The mean offsets are about -9 and -45 mV, both towards reading
-a 1, which is the kick on the bench's 20 kOhm bitline. `make sense-sweep` gives 0 errors at every code at the five corners
-(sense/sweep.md).
+decks with that load, same seeds, Design notes, section Benches of the self-timed window).
+With the 95 fF load the CI run gave 3.84 and 7.25 mV. `make offset-seeds` gave 4.21 and
+6.66 mV over 200 seeds (standard errors 0.21 and 0.33 mV, record sense/offset_seeds.md),
+and has not been rerun with 180 fF. The mean offsets are about -9 and -45 mV, both towards
+reading a 1, which is the kick on the bench's 20 kOhm bitline. `make sense-sweep` gives
+0 errors at every code at the five corners (sense/sweep.md).
 
-Five faults are planted in copies of the design: a comparator whose INP half has SAE and
-INP swapped on its NMOS stack (fails sense_range), a decoder whose high predecode takes A0
-for A2 (fails decoder_select_tt), a bitcell whose Via1 from the read access drain lands on
-the WBL track instead of RBL (fails LVS of limnand_array), a DAC whose last unit of leg 4
-takes D3 instead of D4, so VREF rises by 11.4 mV from code 15 to 16 (fails
-model_dac_monotonic), and a BIST that sums the midpoint in 5 bits (fails bist_bench). CI
-catches all five.
+Five faults are planted in copies of the design, and CI catches all five:
+
+- a comparator whose INP half has SAE and INP swapped on its NMOS stack (fails
+  sense_range);
+- a decoder whose high predecode takes A0 for A2 (fails decoder_select_tt);
+- a bitcell whose Via1 from the read access drain lands on the WBL track instead of RBL
+  (fails LVS of limnand_array);
+- a DAC whose last unit of leg 4 takes D3 instead of D4, so VREF rises by 11.4 mV from code
+  15 to 16 (fails model_dac_monotonic);
+- a BIST that sums the midpoint in 5 bits (fails bist_bench).
 
 ### Sleep
 
@@ -147,33 +287,42 @@ VDD rail splits into the comparators (1.19 uA), control (0.71 uA), the array's b
 (0.45 uA), decoder (0.39 uA), DOUT buffers with their twins (0.29 uA), DAC (0.28 uA), sense
 timer, precharge row, trim mux and write drivers (`signoff sim signoff/limnand.toml
 standby --corner ff_hot --samples 0`). The row misses by 0.45 uA and is on
-signoff/pending. The comparators leaked 0.85 uA before they were enlarged for offset (Design
-notes, section Self-timed sense window). With SLEEP low and the clock stopped the VDD rail
-draws 60.5 uA at ff_hot and 39.2 uA at tt, nearly all of it the DAC's. A copy of the
-control whose REN and WEN latches ignore EN gives 16 read errors and 19 events asleep in
-the wakeup_read bench at sf_cold.
+signoff/pending. The comparators leaked 0.85 uA before they were enlarged for offset
+(Design notes, section Self-timed sense window).
+
+With SLEEP low and the clock stopped the VDD rail draws 60.5 uA at ff_hot and 39.2 uA at
+tt, nearly all of it the DAC's. A copy of the control whose REN and WEN latches ignore EN
+gives 16 read errors and 19 events asleep in the wakeup_read bench at sf_cold.
 
 ### Crossings
 
 `make crossings` runs, once and outside CI, the dac, startup, test_code, sense_range,
-offset (three samples), decoder, leakage, read_short and wakeup benches at ss, 1.08 V, 0 C;
-ff, 1.08 V, 85 C; ff, 1.32 V, 0 C; ss MOS with bcs passives; and ff MOS with wcs passives.
+offset (three samples), decoder, leakage, read_short and wakeup benches at five crossings:
+
+- ss, 1.08 V, 0 C;
+- ff, 1.08 V, 85 C;
+- ff, 1.32 V, 0 C;
+- ss MOS with bcs passives;
+- ff MOS with wcs passives.
+
 The leakage and read_short benches simulate the extracted array and precharge row, the
-others the schematic. The record is crossings/record.md, from a run of commit 5c9baa8's design
-on 8 cores shared with other runs. Every row is met at all five. sense_range gives
+others the schematic. The record is crossings/record.md, from a run of commit 5c9baa8's
+design on 8 cores shared with other runs. Every row is met at all five. sense_range gives
 0 errors at code 31, at the highest usable code and 30 mV below code 31. The short read of
 the whole macro reads without error with margins of 432 to 536 mV. VREF settles 9.3 to
 29.4 ns after the end of a 10 ns supply ramp, within 17.7 to 48.2 ns of a wake-up and
-within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most. The record was made
-before the startup, dac, test_code and wakeup decks took the sense timer's replica input
-on VREF and before the offset bench's SAE load was matched to the macro, which moved tau
-at ss_hot from 14.56 to 14.77 ns; it has not been run again.
+within 26.3 to 56.0 ns of a code step, and tau is 13.2 ns at most.
+
+The record was made before the startup, dac, test_code and wakeup decks took the sense
+timer's replica input on VREF. It was also made before the offset bench's SAE load was
+matched to the macro. These changes moved tau at ss_hot from 14.56 to 14.77 ns, and the
+record has not been run again.
 
 ### Run time
 
-Elapsed time of each run in the CI run above, from the writing of its deck to its last
-write (one thread a run; the two configurations ran side by side on 8 cores, so a run may
-have waited for a core, and these are upper bounds of its CPU time):
+Elapsed time of each run in the CI run of commit 280cf77, from the writing of its deck to
+its last write. Each run has one thread. The two configurations ran side by side on 8
+cores, so a run may have waited for a core, and these are upper bounds of its CPU time.
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
@@ -200,43 +349,34 @@ have waited for a core, and these are upper bounds of its CPU time):
 | limnand_array | leakage | 1 | 2.7 min | 2.7 min |
 
 CI's wall time was 38 min 20 s (243 CPU-min of user time) on the developer machine with
-8 cores, past both the 33 min allowed for the sense path and sleep work and the aim of
-30 min; this is on signoff/pending. The limnand sign-off took 2072 s for its rows and
-195 s for its faults. Against the CI run of commit 329d3d3 (31 min 6 s, 188 CPU-min) the
-floor case and the mismatch of sense_range at two more corners added 15 CPU-min, the
-standby, wakeup and wakeup_read benches 14 CPU-min, and the larger comparator and the
-preset storage of the short read about 12 CPU-min across pattern, model and read_short. The
-words bench from preset storage took as long as before, because its time goes into its
-32 cycles, not its operating point, so it now runs as two halves. The model bench's runs
-are the last to start and set the end of the run. A second CI run, of commit f83dc9f, with
-the bench corrections of run R and run S and the planted fault sleep_ignored, took
-42 min 35 s (263 CPU-min; rows 2214 s, faults 310 s) with SIGNOFF OPEN for limnand on the
-same standby row and SIGNOFF PASS for limnand_array, and gave the figures of runs R and S
-exactly.
+8 cores. That is past both the 33 min allowed for the sense path and sleep work and the
+aim of 30 min, and it is on signoff/pending. The limnand sign-off took 2072 s for its rows
+and 195 s for its faults.
 
-## Layout
+Against the CI run of commit 329d3d3 (31 min 6 s, 188 CPU-min), the floor case and the
+mismatch of sense_range at two more corners added 15 CPU-min. The standby, wakeup and
+wakeup_read benches added 14 CPU-min, and the larger comparator and the preset storage of
+the short read about 12 CPU-min across pattern, model and read_short. The words bench from
+preset storage took as long as before, because its time goes into its 32 cycles, not its
+operating point, so it now runs as two halves. The model bench's runs are the last to
+start and set the end of the run.
 
-The array and the precharge row are drawn by klayout.db scripts under the kit's ordinary
-logic rules (`make gds`, build/gds/). The rest of the macro is not drawn yet.
+A second CI run, of commit f83dc9f, took 42 min 35 s (263 CPU-min, rows 2214 s, faults
+310 s). It holds the bench corrections of run R and run S and the planted fault
+sleep_ignored. It gave SIGNOFF OPEN for limnand on the same standby row and SIGNOFF PASS
+for limnand_array, and gave the figures of runs R and S exactly.
 
-| Cell | Area | Per bit | Drawn in |
+The datasheet's integrator figures come from runs outside CI, one thread a run on the
+shared 8-core machine. pin_cap and dout_load have no row, so CI does not run them.
+
+| Bench | Runs | One run | All runs |
 |---|---|---|---|
-| limnand_array, 16 x 16 8T cells with tie rows at the top, middle and bottom | 2643.3 um2 (57.40 x 46.05 um) | 10.3 um2 | layout/limnand_array.py |
-| limnand_precharge, 16 precharge PMOS, keepers and their inverters, ptap and ntap strips | 350.18 um2 (56.48 x 6.20 um) | | layout/limnand_precharge.py |
-| The kit's RM_IHPSG13_1P_256x8, its smallest compiled SRAM, whole macro with periphery | 17,547 um2 (74.10 x 236.80 um) for 2048 bits | 8.57 um2 | the macro's datasheet in the kit, Area line of its title block |
+| pattern, with split CLK to DOUT, DOUT edges and rail currents | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.9 to 8.5 min | 45.4 min |
+| dout_load, short read into 0.6 pF | 3 (tt, ss_hot, ff_hot) | 2.4 to 2.6 min | 7.6 min |
+| pin_cap, charge on each input pin | 1 (tt) | 3.1 min | 3.1 min |
 
-Areas are signoff's CELL.area_um2 from the CI run above. The 8T cell is 3.5 x 2.6 um
-(9.1 um2), placed 16 by 16 with mirrored rows; wordlines run on Metal3, bitlines and VDDA
-on Metal2. The kit's macro includes its decoder, sense and I/O, so its figure is set beside
-the bare array only to show the scale; Limnand's own periphery is not drawn.
-
-![Drawn 16 x 16 array](doc/limnand_array.png)
-
-![Drawn precharge row](doc/limnand_precharge.png)
-
-Extracted line loads (`signoff extract signoff/limnand_array.toml limnand_array`): RBL
-15.3 fF, WBL 17.8 fF, WBLB 13.0 fF, WWL 17.6 fF, RWL 15.8 fF, about four times the 3.9 fF
-that the schematic had estimated.
+The pattern bench's new measures cost no time that shows against its 7.4 to 8.1 min a run
+in CI.
 
 ## Commands
 
@@ -255,98 +395,5 @@ that the schematic had estimated.
 
 The project needs the `signoff` command, ngspice, Icarus Verilog (iverilog, vvp), Yosys,
 OpenROAD with OpenSTA and OpenROAD-flow-scripts (`FLOW_HOME`, by default /opt/orfs/flow)
-installed on the machine. Only its last line
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-signoff/pending.
-
-## Design
-
-Each column has an 8T cell stack with a single-ended read bitline. While CLK is low the
-input latches are transparent, every RBL is precharged, WBL and WBLB are held high and
-the comparators are in reset with their outputs held. At the rising edge the latches close
-and the decoder raises one read or one write wordline. In a read, SAE rises five
-sg13g2_dlygate4sd3 cells after the gated read enable, and each comparator sets its SR
-latch (SAQ = 1 for RBL above VREF). The sense timer ends the window: it holds a replica of
-the comparator's VREF-side input stage and drive gate, and SAEB falls once the replica's
-race is done, which forces every core to finish. The replica's input NMOS is 0.7 of the
-comparator's width, so its race ends after every comparator's, and the window stretches
-with the race at low VREF and slow corners. REN with WEN is a write, and DOUT keeps the
-last read.
-
-The falling edge is ordered by a replica of the wordline path in control (the same
-enable, buffer and and3_2 gates into an estimated wordline load). HOLD stays high until
-the replica has fallen, and only then does precharge return, do the input latches open
-and does the write-driver enable WDE drop. Inputs may therefore change right after the
-hold time while CLK is still high.
-
-| Block | File | Sizing |
-|---|---|---|
-| Array | cells/limnand_array.spice (from cells/gen_array.py), drawn by layout/limnand_array.py | Pull-up 0.15/0.30, pull-down 0.30/0.13, write access 0.20/0.13, read driver 0.40/0.13, read access 0.20/0.13 (um) |
-| Precharge | cells/limnand_precharge.spice, drawn by layout/limnand_precharge.py | Precharge PMOS 0.5/0.13, keeper 0.15/2.0 with its gate from an inverter of RBL |
-| Write driver | cells/limnand_write_driver.spice | PMOS hold WBL and WBLB high, NMOS stacks of 0.6/0.13 pull one low with WDE |
-| Reference DAC | cells/limnand_dac.spice | 11 always-on unit NAND2 with EN on their B input against legs of 1, 2, 4, 8 and 16 units, 0.7 pF cmim split 0.6 to VDD and 0.4 to VSS |
-| Comparator | cells/limnand_comparator.spice | Eight NAND2, input NMOS 2.0/0.7 (1.4 um2), input PMOS 1.2/1.0, SAE NMOS 4.0/0.13 on the upper side, drive pair 4.0/0.5, core 1.5/0.25 |
-| Sense timer | cells/limnand_sense_timer.spice | SAE buffer, a replica of the comparator's input NAND (input NMOS 1.4/0.7) on VREF and of its drive gate, and the NAND2 and buffer that make SAEB |
-| Decoder | cells/limnand_decoder.spice | sg13g2 predecode and and3_2 wordline drivers |
-| Control | cells/limnand_control.spice | sg13g2 latches (REN and WEN with a reset from EN), EN = TEST or not SLEEP, enable gating, the SAE delay chain, wordline replica |
-| Trim mux | cells/limnand_trim_mux.spice | An sg13g2_a22oi_1 and an sg13g2_nor2_1 a bit, D = EN and (TEST ? BIST_CODE : TRIM) |
-| Top | cells/limnand_macro.spice | Instances, the row wires (VREF, SAE, SAEB, PRE_N, WDE, EN) and the DOUT buffers |
-
-The drawn cells carry no estimated wire load in their schematics; every bench simulates
-their extracted netlists. The row wires outside them keep estimated loads from a 3.5 um
-column pitch and the tech LEF's capacitance per um. The control block has one port more
-than the Blocks table of the Limnand architecture, WDE, because the write drivers must
-release after the wordlines fall while WE itself drops with CLK.
-
-### Sleep
-
-SLEEP is latched with REN and WEN in the same transparent-while-HOLD-low latch. While the
-latched SLEEP is high and TEST is low, control holds EN low. EN clears the REN and WEN
-latches, so no wordline rises and DOUT and the array keep their data. The DAC's always-on
-units take EN on their B input and the trim mux gates every code bit with it, so every
-stack of the DAC is open and VREF rests at VDD. TEST overrides SLEEP, and a BIST pass
-cannot be cut short by a power manager that holds SLEEP.
-
-We take EN from the latch rather than from the pin. While CLK is high the latch holds, so
-SLEEP cannot move VREF or cut an access in flight. Once the clock stops low the latch is
-transparent, so SLEEP held high after the last rising edge keeps the DAC off, and SLEEP
-falling while the clock is stopped wakes the DAC at once. After SLEEP falls the first read
-must wait 8 cycles, as after a TEST or BIST_CODE change. Writes do not use VREF and may
-come at once.
-
-### Trim window
-
-The trim sweep (`make trim JOBS=3`, tt, extracted array and precharge row, 62 min of wall
-time) reads without error at every code from 0 to 31 (trim/record.csv). The window is
-therefore clipped at both ends and code_mid = 15 is set by the DAC's range, not by a read
-edge. The margin is 227 mV at code 0, where VREF sits about 220 mV below VDD, and peaks at
-600 mV at code 27. This is a
-property of the design: the plan expected a read-1 edge near code 0, but the DAC's top gap
-came out at about 220 mV rather than 150 mV. Every bench uses code 15. The sweep was made
-before the self-timed sense window and the present comparator sizes, and has not been
-run again since.
-
-### Trim mux, BIST and read-error model
-
-The trim mux (cells/limnand_trim_mux.spice) feeds the DAC from BIST_CODE while TEST is high.
-The BIST (rtl/limnand_bist.sv) sweeps all 32 codes against checkerboard and inverse on
-every word and returns the middle of the passing window. Its benches run in Icarus
-against a behavioural macro (benches/bist/), and flow/bist/run.sh takes it through the
-kit's stock OpenROAD flow. The read-error model (model/limnand_model.py) predicts the margin
-and bit-error rate at every code from block simulations at each corner, and model/bench.py
-compares it with a transistor run of the whole macro and runs the BIST against the model's
-window. The macro model of the bist bench corrupts every read at a failing code, so it
-would not catch a BIST that skipped the inverse pattern; a stuck-at cell model would.
-
-## Macro ports
-
-| Port | Dir | Function |
-|---|---|---|
-| CLK | in | 50 MHz clock, rising edge starts the access |
-| ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
-| TRIM[4:0] | in | Fixed reference code, static |
-| SLEEP | in | Latched at the rising edge with REN and WEN. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
-| TEST | in | High selects BIST_CODE for the DAC instead of TRIM, and overrides SLEEP. Wait 8 cycles after it or BIST_CODE changes |
-| BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
-| DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2 (the kit's Liberty gives it a max_capacitance of 0.6 pF); the comparator's SR latch drives only that buffer, and its other output an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
-| VDD, VDDA, VSS | supply | Periphery, array cells, ground |
+installed on the machine. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is on signoff/pending.
