@@ -711,8 +711,9 @@ Trim mux, BIST and model
 - With the DAC fault's row on the whole model bench, the fault reran a 6 to 7 min model
   run after every row had finished, so the faults took 443 s and CI 34 min 58 s (``.ci/run``
   at commit 4ebd2b4). The row now reads the model's DAC part alone (bench model_dac, 24 s),
-  and the faults took 184 s and CI 31 min 6 s (``.ci/run`` at commit 329d3d3). CI is still
-  1 min past its aim, which is on signoff/pending.
+  and the faults took 184 s and CI 31 min 6 s (``.ci/run`` at commit 329d3d3), 1 min past
+  its aim. The sense path and sleep work took CI to 42 min 35 s (``.ci/run`` at commit
+  f83dc9f), which is on signoff/pending.
 
 Sleep
 -----
