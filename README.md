@@ -131,10 +131,14 @@ a behavioural macro (benches/bist/). flow/bist/run.sh takes it through the kit's
 OpenROAD flow.
 
 The read-error model (model/limnand_model.py) predicts the margin and bit-error rate at
-every code from block simulations at each corner. model/bench.py compares it with a
-transistor run of the whole macro and runs the BIST against the model's window. The macro
-model of the bist bench corrupts every read at a failing code, so it would not catch a
-BIST that skipped the inverse pattern. A stuck-at cell model would.
+every code from block decks run apart at each corner (model/*.sp). No deck holds the whole
+read path. The read levels come from the extracted array with the comparators in reset, the
+reference from the DAC's static transfer, and the kicks from a firing and a held copy of the
+sense slice at codes 0 and 31. model/bench.py compares the prediction with a transistor run
+of the whole macro at code 15, and with short transistor reads at codes 0 and 31 at tt. It
+also runs the BIST against the model's window. The macro model of the bist bench fails by
+data. Below the passing window it loses read-1 bits and above it read-0 bits, and next to
+the window one cell fails only under the inverse pattern.
 
 ## Layout
 
@@ -172,7 +176,7 @@ extracted netlists of the drawn array and precharge row inside the schematic per
 signoff labels these rows "met on the schematic" because the periphery is not drawn. The
 other benches (offset, sense_range, dac, startup, decoder, test_code, wakeup) hold no
 drawn cell and run on the schematic. The model bench simulates the extracted array in its
-read path and its transistor reference.
+read-level, kick and ripple decks and in its transistor references.
 
 Verdicts: SIGNOFF OPEN for limnand (spec 39 of 40, faults 4 of 4), with
 standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for limnand_array.
