@@ -6,7 +6,7 @@ CODES := $(shell seq -s, 0 31)
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES := dac startup test_code sense_range offset decoder leakage read_short wakeup
 
-.PHONY: run test netlists trim gds plots datasheet-plots crossings offset-seeds sense-sweep
+.PHONY: run test netlists trim gds plots datasheet-plots crossings offset-seeds sense-sweep timing-search
 
 # Read pattern at tt on the extracted array and precharge row
 run: gds
@@ -84,3 +84,10 @@ sense-sweep: gds
 	  --at sweep_code=$(CODES) -j $(JOBS) --out build/sense_sweep > build/sense_sweep.txt 2>&1 \
 	  || echo "signoff sim exited $$?" >> build/sense_sweep.txt
 	$(PYTHON) sense/record.py sweep build/sense_sweep.txt sense/sweep.md
+
+# Setup and hold of every input group at ss_hot and ff_hot on control and decoder; commit timing/record.md
+timing-search:
+	rm -rf build/timing_search
+	$(SIGNOFF) sim $(CONFIG) timing_search --corner ss_hot,ff_hot --samples 0 -j 2 --out build/timing_search \
+	  > build/timing_search.txt 2>&1 || echo "signoff sim exited $$?" >> build/timing_search.txt
+	$(PYTHON) timing/search.py record build/timing_search.txt timing/record.md "make timing-search"
