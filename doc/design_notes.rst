@@ -754,3 +754,7 @@ Figures in this section come from ``signoff sim signoff/limnand.toml BENCH --cor
 - model_dac stopped at its timing deck with "unknown subckt limnand_sense_timer", because
   its cell list in signoff/limnand.toml lacked the sense timer that the deck instantiates.
   With the timer listed it gives 6.70 mV at tt again.
+- The timing bench's action check first marked the asleep cycle with a wordline index of
+  -1. ``compose lines values 21 5 15 -1 21`` reads ``15 -1`` as one expression, so the
+  vector held 21 5 14 21 and the check of known waveforms counted two wrong cycles out of
+  a clean run (tests/test_timing_check.py). The asleep cycle is now marked 32.

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Setup and hold of the macro's input groups, found by bisection on control and decoder with their loads.
-
-`python3 timing/search.py bench` is the command bench timing_search, run by signoff at one corner.
-`python3 timing/search.py record LOG RECORD COMMAND` writes the record from the log of COMMAND.
-"""
+"""Setup and hold of the macro's input groups by bisection on control and decoder, and their record."""
 import math
 import os
 import re
@@ -23,8 +19,8 @@ STOP_NS = EDGE_NS + 3.5
 RAMP_NS = 0.1
 EARLY_NS, LATE_NS = -0.56, 2.0  # source offsets that bracket every window, 2.56 ns apart
 RESOLUTION_NS = 0.02
-# An access may start later than in the reference trial by this much, about a tenth of
-# the write driver's fall, before the input counts as late.
+# An access may start up to 50 ps later than with the input far from the edge. A later
+# wordline shortens the bitline swing before SAE, so beyond that the input counts as late.
 PUSH_OUT_NS = 0.05
 LOW, HIGH = 0.2, 0.8          # of VDD
 
@@ -351,7 +347,6 @@ def bench(only=None):
 
 # RECORD
 LINE = re.compile(r"^timing_search (\w+): (.*)$")
-FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?\d+)?)")
 
 
 def parse_log(text):
@@ -364,7 +359,13 @@ def parse_log(text):
         corner = match[1]
         if corner in found:
             raise ValueError(f"{corner} appears twice")
-        found[corner] = {name: float(value) for name, value in FIGURE.findall(match[2])}
+        figures = {}
+        for token in match[2].split(","):
+            name, equals, value = token.strip().partition("=")
+            if not equals:
+                raise ValueError(f"garbled figure {token!r} at {corner}")
+            figures[name] = float(value)
+        found[corner] = figures
     for corner in CORNERS:
         if corner not in found:
             raise ValueError(f"no result at {corner}")

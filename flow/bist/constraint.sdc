@@ -1,7 +1,6 @@
 current_design limnand_bist
 
 set clk_period 20.0
-set macro_inputs [get_ports {addr[*] din[*] ren wen test bist_code[*]}]
 set system_inputs [get_ports {sys_addr[*] sys_din[*] sys_ren sys_wen}]
 set result_outputs [get_ports {done code_low[*] code_high[*] code_mid[*] clipped hole none}]
 
@@ -11,10 +10,19 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # MACRO WINDOW
-# The macro latches its inputs at the rising edge, so they must be steady from 1 ns before
-# the edge to 1 ns after it. DOUT arrives within the access time of 8 ns.
-set_output_delay -clock clk -max 1.0 $macro_inputs
-set_output_delay -clock clk -min -1.0 $macro_inputs
+# Setup and hold of each input group from the Limnand datasheet, section Timing, table of
+# setup and hold. TEST and BIST_CODE are not latched and get the widest window, SLEEP's
+# setup with the common hold. DOUT arrives within the access time of 8 ns.
+set_output_delay -clock clk -max 0.2 [get_ports {addr[*]}]
+set_output_delay -clock clk -min -0.6 [get_ports {addr[*]}]
+set_output_delay -clock clk -max 0.0 [get_ports {din[*]}]
+set_output_delay -clock clk -min -0.6 [get_ports {din[*]}]
+set_output_delay -clock clk -max 0.3 [get_ports ren]
+set_output_delay -clock clk -min -0.6 [get_ports ren]
+set_output_delay -clock clk -max 0.4 [get_ports wen]
+set_output_delay -clock clk -min -0.6 [get_ports wen]
+set_output_delay -clock clk -max 1.1 [get_ports {test bist_code[*]}]
+set_output_delay -clock clk -min -0.6 [get_ports {test bist_code[*]}]
 set_input_delay -clock clk -max 8.0 [get_ports {dout[*]}]
 set_input_delay -clock clk -min 1.0 [get_ports {dout[*]}]
 
