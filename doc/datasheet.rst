@@ -138,9 +138,71 @@ before (pattern bench, reads back to back, code 15).
      - 2.52
      - 4.59
 
-Inputs are latched at the rising edge of CLK. Every bench changes ADDR, DIN, REN, WEN and
-the code pins 1 ns after the rising edge, so the macro is shown to work with 1 ns of hold
-and 19 ns of setup. Setup and hold have not been characterised below those values.
+Inputs are latched at the rising edge of CLK, in latches that are transparent while CLK is
+low and open again only after the wordlines have fallen. Each input must be steady from its
+setup time before the rising edge to its hold time after it, both taken between half-VDD
+crossings at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Input
+     - Setup (ns)
+     - Hold (ns)
+     - Search, worst of ss_hot and ff_hot (ps)
+   * - ADDR[3:0]
+     - 0.2
+     - 0.6
+     - setup 97.3, hold 443.2, ss_hot, falling data
+   * - DIN[15:0]
+     - 0.0
+     - 0.6
+     - setup -136.5 (ff_hot, rising), hold 438.1 (ss_hot, falling)
+   * - REN
+     - 0.3
+     - 0.6
+     - setup 164.2 (rising), hold 422.6 (falling), ss_hot
+   * - WEN
+     - 0.4
+     - 0.6
+     - setup 204.2 (rising), hold 443.1 (falling), ss_hot
+   * - SLEEP
+     - 1.1
+     - 0.6
+     - setup 984.2 (rising), hold 443.1 (falling), ss_hot
+
+Each value is the worst of ss_hot and ff_hot and of rising and falling data, plus 100 ps,
+rounded up to the next 0.1 ns (run T). The search bisects the arrival of each input group
+to 20 ps on the control block and decoder with the loads they carry in the macro. A trial
+passes when the latch takes the wanted level and the cycle makes exactly the wanted access
+(the wordline, the write driver's bitline or, for SLEEP, EN), starting no more than 50 ps
+later than with the input far from the edge. DIN may arrive after CLK because the latches
+close a few gates after it and DIN drives the write drivers directly, while ADDR, REN and
+WEN must pass the decoder or the enable gates before the wordline rises. SLEEP needs the
+longest setup because it reaches the REN and WEN latches through EN, which must clear them
+before the enables rise.
+
+The timing bench holds every input at a wrong value until exactly its setup time before
+the edge and again from exactly its hold time after it, in a write and a read of one word
+and in a write with SLEEP asserted and then released at its window. It also reads with
+every input launched at the falling edge, as the BIST launches them, which the latches
+allow because they stay closed until the wordline replica has fallen. The bench gives 0
+errors at every corner (row timing_errors, run U).
+
+::
+
+                                t_su   t_h
+                              |<----->|<-->|
+              ____                     _____________________________           ___
+  CLK             \___________________/                             \_________/
+              ________________ ____________ ______________________________________
+  ADDR, DIN,  ________________X_ valid ____X__ next cycle ________________________
+  REN, WEN,
+  SLEEP
+              __________________________________________ _________________________
+  DOUT        __ last read word ________________________X__ new word _____________
+                                      |<- CLK to DOUT ->|
 
 After TRIM, TEST or BIST_CODE changes, the first access must wait 8 idle cycles (160 ns)
 so that VREF settles. The worst settling to within 2 mV is 63.4 ns at ss_hot (32.7 to 40.6 ns at the other corners), for a step of the
@@ -648,4 +710,10 @@ Runs
      - tt
    * - R
      - ``signoff sim signoff/limnand.toml startup test_code wakeup dac --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` on commit 8a15580, with the sense timer's replica input on VREF
+     - the five corners
+   * - T
+     - ``make timing-search`` on commit 9aeeb28 (record timing/record.md), control block and decoder
+     - ss_hot, ff_hot
+   * - U
+     - ``signoff sim signoff/limnand.toml timing --corner C --samples 0``, one corner a run, on commit 0fbef86
      - the five corners
