@@ -425,7 +425,7 @@ def main(arguments):
             write_record(parse_log(Path(arguments[1]).read_text()), arguments[2], arguments[3])
             return 0
         raise SearchError("usage: search.py bench [CASE ...] | search.py record LOG RECORD COMMAND")
-    except (SearchError, OSError, ValueError) as error:
+    except (SearchError, OSError, ValueError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
