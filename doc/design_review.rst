@@ -275,8 +275,9 @@ the drawn blocks together.
      - serious
      - SLEEP is latched with REN and WEN, TEST overrides it, and the datasheet asks for
        8 cycles after SLEEP falls.
-     - Rows wakeup_settle (every corner) and wakeup_read_errors (ss_hot and sf_cold). The
-       timing bench with SLEEP is not built yet.
+     - Rows wakeup_settle (every corner) and wakeup_read_errors (ss_hot and sf_cold), and
+       timing_errors, whose bench asserts and releases SLEEP at its setup and hold at every
+       corner. Met.
    * - R22
      - The extended benches as first planned would add about 130 CPU-min to CI.
      - serious

@@ -92,7 +92,7 @@ module limnand_bist (
   assign last_read = accessing && count == 6'd63;
 
   // FALLING-EDGE LAUNCH
-  // The macro latches at the rising edge and needs 1 ns of hold, so every macro input
+  // The macro latches at the rising edge and needs 0.6 ns of hold, so every macro input
   // changes half a cycle away from it.
   logic [3:0]  bist_addr;
   logic [15:0] bist_din;

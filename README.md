@@ -39,9 +39,9 @@ the DAC off while the macro is idle.
 | Port | Dir | Function |
 |---|---|---|
 | CLK | in | 50 MHz clock. The rising edge starts the access |
-| ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, may change 1 ns after it |
+| ADDR[3:0], REN, WEN, DIN[15:0] | in | Latched at the rising edge, with the setup and hold of the datasheet's section Timing (0.6 ns of hold) |
 | TRIM[4:0] | in | Fixed reference code, static |
-| SLEEP | in | Latched at the rising edge with REN and WEN. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
+| SLEEP | in | Latched at the rising edge with REN and WEN, 1.1 ns of setup. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
 | TEST | in | High selects BIST_CODE for the DAC instead of TRIM, and overrides SLEEP. Wait 8 cycles after it or BIST_CODE changes |
 | BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
 | DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2, with a max_capacitance of 0.6 pF in the kit's Liberty. The comparator's SR latch drives only that buffer, and its other output drives an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
