@@ -265,7 +265,7 @@ and has not been rerun with 180 fF. The mean offsets are about -9 and -45 mV, bo
 reading a 1, which is the kick on the bench's 20 kOhm bitline. `make sense-sweep` gives
 0 errors at every code at the five corners (sense/sweep.md).
 
-Five faults are planted in copies of the design, and CI catches all five:
+Seven faults are planted in copies of the design, and CI catches all seven:
 
 - a comparator whose INP half has SAE and INP swapped on its NMOS stack (fails
   sense_range);
@@ -274,7 +274,10 @@ Five faults are planted in copies of the design, and CI catches all five:
   (fails LVS of limnand_array);
 - a DAC whose last unit of leg 4 takes D3 instead of D4, so VREF rises by 11.4 mV from code
   15 to 16 (fails model_dac_monotonic);
-- a BIST that sums the midpoint in 5 bits (fails bist_bench).
+- a BIST that sums the midpoint in 5 bits (fails bist_bench);
+- a BIST that writes the checkerboard again where the inverse belongs (fails bist_bench);
+- a control whose REN and WEN latches ignore EN, so it does not sleep (fails
+  wakeup_asleep_ignored).
 
 ### Sleep
 
@@ -393,6 +396,7 @@ in CI.
 | `make crossings` | Shortest bench of each block at the five crossings, written to crossings/record.md |
 | `make offset-seeds` | Comparator offset over 200 seeds at tt and both common modes, written to sense/offset_seeds.md and sense/offset_seeds.csv |
 | `make sense-sweep` | sense_range at every code and the five corners, nominal devices, written to sense/sweep.md |
+| `make timing-search` | Setup and hold of every input group at ss_hot and ff_hot on control and decoder, written to timing/record.md |
 | `make trim` | 32-code reference sweep at tt on the extracted array, written to trim/record.csv (`JOBS=N` runs N at a time) |
 | `make datasheet-plots` | The datasheet's curves in doc/, from a sign-off run (`RUN=build/signoff/limnand`, after `make test`) and trim/record.csv; needs matplotlib |
 | `make netlists` | Rewrites the generated files: cells/limnand_array.spice, benches/leakage_meas.inc, the preset includes and benches/standby_macro.inc |
