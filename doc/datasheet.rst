@@ -459,33 +459,33 @@ end.
      - 0.50
      - 0.36
      - 0 or more, schematic
-   * - Model margin (mV)
-     - 490.1
-     - 435.9
-     - 511.5
-     - 407.7
-     - 555.3
+   * - Model margin (mV, run M)
+     - 490.2
+     - 436.6
+     - 511.0
+     - 408.0
+     - 555.0
      - model
-   * - Transistor reference margin (mV)
+   * - Transistor reference margin (mV, run M)
      - 490.8
      - 436.7
      - 513.3
      - 407.9
      - 556.8
      - extracted
-   * - Model against transistors (mV)
-     - 0.78
-     - 0.81
-     - 1.78
-     - 0.23
-     - 1.46
+   * - Model against transistors (mV, run M)
+     - 0.65
+     - 0.07
+     - 2.27
+     - 0.07
+     - 1.79
      - 15 or less, model
-   * - log10 of the bit-error rate at code 15
-     - -1954
-     - -1869
-     - -1465
-     - -1408
-     - -2259
+   * - log10 of the bit-error rate at code 15 (run M)
+     - -2156
+     - -1880
+     - -1841
+     - -1563
+     - -2570
      - -9 or less (stretch), model
    * - BIST results against the model's window
      - 0
@@ -684,7 +684,8 @@ signoff/pending under its own key.
    * - Liberty timing model
      - not yet (view_liberty)
      - The figures of this datasheet come from single runs, not from a characterisation
-       over input slew and load, and setup and hold are not characterised
+       over input slew and load. Setup and hold come from a search at ss_hot and ff_hot
+       at one input slew
    * - Verilog model for integration
      - not yet (view_verilog)
      - Needs the timing of this datasheet with setup and hold checks
@@ -725,27 +726,55 @@ A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. 
    :header-rows: 1
    :widths: 30 10 10 10 10 10 14
 
-   * - Figure (model, run A)
+   * - Figure (model, run M)
      - tt
      - ss_hot
      - ff_hot
      - sf_cold
      - fs_hot
      - ss, 1.0 V, 0 C
+   * - V_1 / V_0, comparators in reset (mV)
+     - 1204.6 / 5.7
+     - 1084.1 / 8.2
+     - 1324.2 / 10.5
+     - 1084.3 / 21.6
+     - 1324.4 / 4.1
+     - 1003.9 / 16.7
+   * - Kick of read-1 line / read-0 line / VREF at code 15, first read (mV)
+     - +14.5 / +11.0 / +10.6
+     - +11.0 / +9.1 / +8.3
+     - +29.6 / +13.6 / +17.6
+     - +8.1 / +9.9 / +7.2
+     - +26.2 / +12.5 / +16.6
+     - +5.2 / +8.5 / +5.9
+   * - Trip point at 0.5 / 0.75 VDD (mV)
+     - -9.3 / -44.8
+     - -4.3 / -33.8
+     - -13.3 / -51.8
+     - -3.3 / -35.3
+     - -14.8 / -52.8
+     - -2.8 / -25.8
    * - Offset sigma at 0.5 / 0.75 VDD (mV), 16 seeds
-     - 2.94 / 6.56
-     - 2.75 / 5.86
-     - 3.02 / 7.19
-     - 2.85 / 5.67
-     - 2.94 / 7.35
-     - 3.01 / 5.59
+     - 2.93 / 7.63
+     - 2.96 / 6.71
+     - 3.14 / 7.85
+     - 2.80 / 6.40
+     - 3.14 / 8.33
+     - 3.24 / 6.58
    * - Noise sigma, estimate (mV)
-     - 0.19
-     - 0.21
+     - 0.20
+     - 0.22
      - 0.24
      - 0.17
-     - 0.23
-     - 0.16
+     - 0.24
+     - 0.17
+   * - Model margin against transistors at code 15 (mV)
+     - 490.2 / 490.8
+     - 436.6 / 436.7
+     - 511.0 / 513.3
+     - 408.0 / 407.9
+     - 555.0 / 556.8
+     - 400.2 / 399.8
    * - Passing codes
      - 0 to 31
      - 0 to 31
@@ -761,8 +790,13 @@ A code fails where the expected errors over the BIST's 512 bit reads reach 0.5. 
      - 15
      - 15
 
-Every seed has a trip point at both common modes at every corner, and at ss, 1.0 V and
-0 C every code passes.
+At codes 0 and 31 at tt the model gives 228.1 and 574.1 mV against 229.0 and 571.5 mV from
+two back-to-back reads of the whole macro from preset storage (row model_margin_codes,
+2.60 mV, run M). The trip points are referred to the offset bench's sources, behind its
+20 kOhm bitline and 10 kOhm reference, so they hold part of that bench's own kick.
+
+Every seed has a trip point within 64 mV of the nominal one at both common modes at every
+corner, so no sample is counted dead, and at ss, 1.0 V and 0 C every code passes.
 
 Trim and BIST
 -------------
@@ -807,7 +841,7 @@ Curves
 .. image:: dac_transfer.png
    :alt: DAC transfer at the five corners
 
-VREF against code at the five corners (dac bench, run F).
+VREF against code at the five corners (dac bench, run M).
 
 .. image:: trim_margin.png
    :alt: Read margin against trim code
@@ -818,13 +852,14 @@ before the sense timer and the present comparator sizes.
 .. image:: corners.png
    :alt: Read margin and access against corner
 
-Read margin and read access at the five corners, fixed code 15, extracted array (run F).
+Read margin and read access at the five corners, fixed code 15, extracted array (run M).
 
 .. image:: ber_codes.png
    :alt: Bit-error rate against code from the model
 
-log10 of the bit-error rate against code at the five corners (model, run F). Rates below
-1e-150 run off the bottom of the axis, so that the 1e-9 line stays in view.
+log10 of the bit-error rate against code at the five corners (model, run M). The upper
+panel spans 1e-20 to 1e2 so that the 1e-9 line stays in view, and the lower one the rates
+themselves, which lie far below it at every code.
 
 .. image:: limnand_array.png
    :alt: Drawn 16 x 16 array
@@ -904,9 +939,6 @@ Runs
    * - R
      - ``signoff sim signoff/limnand.toml startup test_code wakeup dac --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` on commit 8a15580, with the sense timer's replica input on VREF
      - the five corners
-   * - F
-     - ``.ci/run`` on commit f83dc9f, as run A. Curves: ``make datasheet-plots RUN=build/signoff/limnand``
-     - as run A
    * - T
      - ``signoff sim signoff/limnand.toml pattern --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 1``, design of commit f83dc9f with the split CLK to DOUT, DOUT edges and rail currents
      - the five corners and ss_hot at 1.0 V, 0 C
@@ -916,6 +948,9 @@ Runs
    * - P
      - ``signoff sim signoff/limnand.toml pin_cap --corner tt --samples 0``, charge on each input pin
      - tt
+   * - M
+     - ``.ci/run`` on a clean clone of commit 8230df6, as run A. Curves: ``make datasheet-plots RUN=build/signoff/limnand``. Its read margin, access, supply current, array leakage, decision slack and standby figures equal run A's, and its tau and wake-up figures run R's
+     - as run A
    * - K
      - ``make timing-search`` on commit 9aeeb28 (record timing/record.md), control block and decoder
      - ss_hot, ff_hot

@@ -756,6 +756,13 @@ copies of the sense slice, one firing and one held in reset. We hit these on the
 - Running the offset bisection on two rigs at once, one at each common mode, in one
   transient was no cheaper than running them one after the other (7.6 to 8.4 s against
   7.6 s a seed at ff_hot, with other runs on the machine), so the deck keeps one rig.
+- A model run still takes 7.7 to 8.8 min in CI against the plan's 6 min. The block decks
+  cost what the read-path deck did (27 s of read levels and 2 x 27 s of kick against 52 s
+  at ff_hot). The transistor reference at code 15 takes 3.1 to 3.6 min, and about 1 min of
+  it is the whole macro's operating point, which needs dynamic gmin stepping (57 s for the
+  operating point and a 2 ns transient, on a copy of the ff_hot deck). Presetting the 16
+  comparator latches did not spare the stepping and took 76 s, so it was not kept. The
+  model's run time is on signoff/pending.
 
 Sleep
 -----

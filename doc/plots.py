@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
 SIZE = (5.0, 3.2)
 DPI = 90
-BER_FLOOR = -150  # log10; rates far below it would squash the 1e-9 line into the top edge
+LIMIT_PANEL = (-20, 2)  # log10 range of the upper panel, where the 1e-9 line shows
 
 
 def fail(message):
@@ -90,8 +90,10 @@ def corner_figures(run, out):
 
 
 # BIT-ERROR RATE AGAINST CODE
+# Two panels on one code axis: the upper one around the 1e-9 limit, the lower one over the
+# rates themselves, which lie far below it and would squash the limit into the top edge.
 def ber_codes(run, out):
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [1, 2]})
     for corner in CORNERS:
         path = corner_folder(run, "model", corner) / "codes.csv"
         if not path.exists():
@@ -99,13 +101,19 @@ def ber_codes(run, out):
         rows = list(csv.DictReader(path.read_text().splitlines()))
         if len(rows) != 32:
             fail(f"{path} holds {len(rows)} of 32 codes")
-        axes.plot([int(row["code"]) for row in rows], [float(row["ber_log10"]) for row in rows], marker=".", label=corner)
-    axes.axhline(-9, color="red", linestyle="--", linewidth=1, label="1e-9")
-    axes.set_ylim(BER_FLOOR, 5)
-    axes.set_xlabel("code")
-    axes.set_ylabel(f"log10 bit-error rate, clipped at {BER_FLOOR}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+        codes, rates = [int(row["code"]) for row in rows], [float(row["ber_log10"]) for row in rows]
+        for axes in (upper, lower):
+            axes.plot(codes, rates, marker=".", label=corner)
+    for axes in (upper, lower):
+        axes.axhline(-9, color="red", linestyle="--", linewidth=1, label="1e-9")
+        axes.grid(alpha=0.3)
+    upper.set_ylim(*LIMIT_PANEL)
+    top = max(line.get_ydata().max() for line in lower.get_lines()[:len(CORNERS)])
+    bottom = min(line.get_ydata().min() for line in lower.get_lines()[:len(CORNERS)])
+    lower.set_ylim(bottom - 0.05 * (top - bottom), top + 0.05 * (top - bottom))
+    lower.set_xlabel("code")
+    figure.supylabel("log10 bit-error rate", fontsize=9)
+    upper.legend(fontsize=6, ncol=3, loc="lower right")
     save(figure, Path(out) / "ber_codes.png")
 
 

@@ -180,6 +180,11 @@ read-level, kick and ripple decks and in its transistor references.
 
 Verdicts: SIGNOFF OPEN for limnand (spec 39 of 40, faults 4 of 4), with
 standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for limnand_array.
+The CI run of commit 8230df6 (run M) adds the model's block decks, the timing bench and
+two planted faults. It gives SIGNOFF OPEN for limnand with spec 41 of 42 (the same standby
+row) and faults 6 of 6, and SIGNOFF PASS for limnand_array. Its read margin, access,
+supply current, leakage, decision slack, standby and settling figures equal those below.
+The model, timing and BIST rows below come from run M.
 
 | Row | Limit | Result | Netlist | Corner |
 |---|---|---|---|---|
@@ -192,13 +197,13 @@ standby_current_vdd missed and on signoff/pending, and SIGNOFF PASS for limnand_
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
 | supply_current | 600 uA or less | 337.7 uA | extracted array | tt |
 | reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners, run R) | schematic | ss_hot |
-| model_margin_error | 15 mV or less | 1.78 mV (tt 0.78, ss_hot 0.81, sf_cold 0.23, fs_hot 1.46) | model against extracted array | ff_hot |
+| model_margin_error | 15 mV or less | 2.27 mV (tt 0.65, ss_hot 0.07, sf_cold 0.07, fs_hot 1.79), run M | model against extracted array | ff_hot |
 | bist_bench, failing cases of 10 | 0 | 0 | logic | none |
 | bist_reset, unknown outputs | 0 | 0 | logic | none |
 | bist_slack_slow, bist_slack_fast | 0 ns or more | 0.466 ns, 0.196 ns | routed BIST | slow and fast Liberty, 5% derate |
-| bist_route, routing DRC and antenna violations | 0 | 0 | routed BIST | |
+| bist_route, routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0, run M | routed BIST | slow and fast Liberty |
 | function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
-| bit_error_rate (stretch) | 1e-9 or less | 10^-1408 at sf_cold (10^-1465 to 10^-2259 elsewhere); signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
+| bit_error_rate (stretch) | 1e-9 or less | 10^-1563 at sf_cold (10^-1841 to 10^-2570 elsewhere), run M; signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
 
 The drawn cells (signoff/limnand_array.toml) are DRC and LVS clean with the kit's deck
 (density and antenna rules not run). array_leakage is 450.9 nA at ff_hot on the extracted
@@ -235,6 +240,8 @@ The project's own rows:
 | model_bist, BIST results against the model's window | 0 | 0 at every corner | model, logic | all five |
 | model_bist_1v0_cold | 0 | 0 (window 0 to 31, code 15) | model, logic | ss_hot, 1.0 V, 0 C |
 | model_dac_monotonic, smallest VREF fall between codes | 0 mV or more | 6.70 mV | schematic (model's DAC part) | tt |
+| model_margin_codes, model against two back-to-back reads of the whole macro at codes 0 and 31 | 15 mV or less | 2.60 mV (228.1 against 229.0 mV at code 0, 574.1 against 571.5 mV at code 31), run M | model against extracted array | tt |
+| timing_errors, a write and a read at the datasheet's setup and hold, SLEEP at its window, a read launched at the falling edge | 0 | 0 at every corner, run M | extracted array | all five |
 
 Run R is `signoff sim signoff/limnand.toml startup test_code wakeup dac --corner
 tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0` on commit 8a15580. It follows the addition of
@@ -327,40 +334,45 @@ record has not been run again.
 
 ### Run time
 
-Elapsed time of each run in the CI run of commit 280cf77, from the writing of its deck to
-its last write. Each run has one thread. The two configurations ran side by side on 8
-cores, so a run may have waited for a core, and these are upper bounds of its CPU time.
+Elapsed time of each run in the CI run of commit 8230df6 (run M), from the writing of its
+deck to its last write. Each run has one thread. The two configurations ran side by side on
+8 cores, so a run may have waited for a core, and these are upper bounds of its CPU time.
 
 | Configuration | Bench | Runs | One run | All runs |
 |---|---|---|---|---|
-| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 7.3 to 8.2 min | 47.0 min |
-| limnand | pattern | 6 (five corners and the stretch row) | 7.4 to 8.1 min | 46.7 min |
-| limnand | offset | 80 (40 samples at two common modes) | 12 to 26 s | 20.4 min |
-| limnand | read_short | 8 mismatch samples | 2.2 to 3.1 min | 20.1 min |
-| limnand | sense_range | 35 (five corners, 10 mismatch samples at tt, ss_hot and sf_cold) | 29 to 38 s | 19.9 min |
-| limnand | ripple | 8 phases at ss_hot | 2.2 to 2.5 min | 18.6 min |
-| limnand | decoder | 5 | 3.3 to 3.6 min | 17.2 min |
-| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 6.0 min | 12.0 min |
-| limnand | standby | 5 | 76 to 99 s | 7.2 min |
-| limnand | dac | 5 | 65 to 70 s | 5.6 min |
-| limnand | startup, with the 10 ns ramp | 5 | 61 to 67 s | 5.2 min |
-| limnand | test_code | 5 | 51 to 56 s | 4.5 min |
-| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.1 min | 4.2 min |
-| limnand | wakeup | 5 | 25 to 29 s | 2.2 min |
-| limnand | leakage, leakage_load | 1 each | 1.9, 2.3 min | 4.2 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 8.3 to 8.8 min | 51.1 min |
+| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 7.7 to 8.8 min | 48.5 min |
+| limnand | offset | 80 (40 samples at two common modes) | 13 to 33 s | 22.9 min |
+| limnand | read_short | 8 mismatch samples | 2.3 to 3.1 min | 21.1 min |
+| limnand | sense_range | 35 (five corners, 10 mismatch samples at tt, ss_hot and sf_cold) | 31 to 43 s | 20.7 min |
+| limnand | ripple | 8 phases at ss_hot | 2.4 to 2.6 min | 20.4 min |
+| limnand | decoder | 5 | 3.4 to 3.7 min | 17.9 min |
+| limnand | timing | 5 | 2.6 to 3.2 min | 14.6 min |
+| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 6.5 to 6.6 min | 13.1 min |
+| limnand | standby | 5 | 77 to 112 s | 7.5 min |
+| limnand | dac | 5 | 71 to 81 s | 6.3 min |
+| limnand | model_codes | 1 (tt) | 5.6 min | 5.6 min |
+| limnand | startup, with the 10 ns ramp | 5 | 59 to 65 s | 5.2 min |
+| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.3 min | 4.5 min |
+| limnand | test_code | 5 | 50 to 54 s | 4.3 min |
+| limnand | leakage, leakage_load | 1 each | 1.9, 2.2 min | 4.1 min |
+| limnand | wakeup | 5 | 26 to 30 s | 2.3 min |
 | limnand | bist_flow | 1 | 1.5 min | 1.5 min |
-| limnand | model_dac | 1 | 36 s | 0.6 min |
+| limnand | model_dac | 1 | 14 s | 0.2 min |
 | limnand | bist, bist_reset | 1 each | 1 s or less | |
-| limnand | four faults | 1 to 5 each | | 3.3 min of wall time |
-| limnand_array | precharge_time | 4 | 1.0 to 1.5 min | 5.2 min |
-| limnand_array | leakage | 1 | 2.7 min | 2.7 min |
+| limnand | six faults | 1 to 5 each | | 5.2 min of wall time |
+| limnand_array | precharge_time | 4 | 1.6 to 1.8 min | 7.0 min |
+| limnand_array | leakage | 1 | 3.6 min | 3.6 min |
 
-CI's wall time was 38 min 20 s (243 CPU-min of user time) on the developer machine with
-8 cores. That is past both the 33 min allowed for the sense path and sleep work and the
-aim of 30 min, and it is on signoff/pending. The limnand sign-off took 2072 s for its rows
-and 195 s for its faults.
+CI's wall time was 42 min 13 s on the developer machine with 8 cores (the limnand
+sign-off took 2172 s for its rows and 312 s for its faults). That is past the aim of
+30 min, and it is on signoff/pending. The timing bench (14.6 min) and model_codes (5.6 min)
+are new in this run. Each model run takes 7.7 to 8.8 min against the plan's 6 min, which
+is on signoff/pending as model_run_time. Its transistor reference at code 15 takes 3.1 to
+3.6 min of it, and the 16 offset seeds 1.9 to 2.3 min.
 
-Against the CI run of commit 329d3d3 (31 min 6 s, 188 CPU-min), the floor case and the
+The CI run of commit 280cf77 took 38 min 20 s (243 CPU-min of user time). Against the CI
+run of commit 329d3d3 (31 min 6 s, 188 CPU-min), the floor case and the
 mismatch of sense_range at two more corners added 15 CPU-min. The standby, wakeup and
 wakeup_read benches added 14 CPU-min, and the larger comparator and the preset storage of
 the short read about 12 CPU-min across pattern, model and read_short. The words bench from
