@@ -8,6 +8,7 @@ from stand_in import ROOT, SENSE_ENABLE_CELLS, WIRE_BUFFERS, deciding_comparator
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import test_dac_measure  # noqa: E402
 
 # STAND-IN CELLS
 # The kit's gates of the model decks as wires, with AND as the lower input and the
@@ -128,10 +129,14 @@ def test_kick_signs_and_sizes(tmp_path):
 
 # DAC DECK
 def test_dac_transfer(tmp_path):
-    text = run_deck(tmp_path, "dac", GATES + DAC + OPEN_COMPARATOR, {})
+    # The dac bench's stand-in: 1.1 V at code 0, then 20 mV down and 14 mV a code, with 14
+    # mV more from code 21 on.
+    body = test_dac_measure.DAC.format(first=0.02, extra=0.014, late=21, early_extra=0.0, early=5)
+    dac = f".subckt limnand_dac D0 D1 D2 D3 D4 EN VREF VDD VSS\n{body.strip()}\n.ends\n"
+    text = run_deck(tmp_path, "dac", GATES + dac + OPEN_COMPARATOR, {})
     found = bench.values(text, [f"vref_code{code}" for code in range(32)], "dac")
-    assert [found[f"vref_code{code}"] for code in range(32)] == pytest.approx([0.9 - 0.01 * code for code in range(32)],
-                                                                             abs=1e-6)
+    expected = [1.1] + [1.1 - 0.02 - 0.014 * (code - 1) - 0.014 * (code >= 21) for code in range(1, 32)]
+    assert [found[f"vref_code{code}"] for code in range(32)] == pytest.approx(expected, abs=1e-6)
 
 
 # OFFSET DECK
