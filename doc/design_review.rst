@@ -240,8 +240,9 @@ the drawn blocks together.
        it. At the failing code next to a passing one the only failing cell holds the
        failing value in the inverse alone. The model records the patterns written and read
        back, and the bench counts a code and word without both as a miss.
-     - Row bist_bench and the window run of model_bist. The planted fault
-       bist_no_inverse must fail bist_bench (10 of 10 cases), and
+     - Row bist_bench and the window run of model_bist. The planted faults
+       bist_no_inverse and bist_constant_data (all zeros written and expected) must fail
+       bist_bench (10 of 10 cases each), and
        tests/test_macro_model_data.py holds the failing side, the inverse-only cell, the
        failing codes of six masks and a skipped word. Met.
    * - R18
@@ -277,7 +278,8 @@ the drawn blocks together.
        8 cycles after SLEEP falls.
      - Rows wakeup_settle (every corner) and wakeup_read_errors (ss_hot and sf_cold), and
        timing_errors, whose bench asserts and releases SLEEP at its setup and hold at every
-       corner. Met.
+       corner. The planted fault latch_gate_delayed (latches gated through a delay cell)
+       fails its one-corner copy timing_errors_ss_hot. Met.
    * - R22
      - The extended benches as first planned would add about 130 CPU-min to CI.
      - serious

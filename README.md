@@ -272,7 +272,7 @@ and has not been rerun with 180 fF. The mean offsets are about -9 and -45 mV, bo
 reading a 1, which is the kick on the bench's 20 kOhm bitline. `make sense-sweep` gives
 0 errors at every code at the five corners (sense/sweep.md).
 
-Seven faults are planted in copies of the design, and CI catches all seven:
+Nine faults are planted in copies of the design, and CI catches all nine:
 
 - a comparator whose INP half has SAE and INP swapped on its NMOS stack (fails
   sense_range);
@@ -283,6 +283,10 @@ Seven faults are planted in copies of the design, and CI catches all seven:
   15 to 16 (fails model_dac_monotonic);
 - a BIST that sums the midpoint in 5 bits (fails bist_bench);
 - a BIST that writes the checkerboard again where the inverse belongs (fails bist_bench);
+- a BIST that writes and expects all zeros (fails bist_bench);
+- a control whose input latches are gated through a delay cell, so they close late after
+  the edge (fails timing_errors_ss_hot, 35 errors from `signoff sim signoff/limnand.toml timing
+  --corner ss_hot --samples 0` on a patched copy);
 - a control whose REN and WEN latches ignore EN, so it does not sleep (fails
   wakeup_asleep_ignored).
 
