@@ -363,3 +363,28 @@ def test_dac_figures_of_a_known_transfer():
 def test_unknown_part_fails(capsys):
     assert bench.main(["offset"]) == 1
     assert "unknown arguments" in capsys.readouterr().err
+
+
+# MARGIN AT THE ENDS OF THE TRANSFER
+def codes_found(ref_sign=1):
+    # tt figures of a CI run: kicks at codes 0 and 31 for two reads, and the short reads'
+    # margins of 229.0 and 571.5 mV.
+    transfer = linear_transfer(top=0.9806, step=(0.9806 - 0.5796) / 31)
+    kicks = [[[0.9806, 0.0145, 0.0110, ref_sign * 0.0094], [0.5796, 0.0145, 0.0110, ref_sign * 0.0113]],
+             [[0.9806, 0.0150, 0.0109, ref_sign * 0.0108], [0.5796, 0.0151, 0.0110, ref_sign * 0.0120]]]
+    return {"v0": 0.00574, "v1": 1.20455, "vref_dac": transfer, "kicks": kicks, "margin_transistor_0": 0.2290,
+            "margin_transistor_31": 0.5715, "errors_transistor_0": 0, "errors_transistor_31": 0}
+
+
+def test_code_figures_against_short_reads():
+    # Code 0: 1204.55 + 14.97 - 980.6 - 10.8 = 228.1 mV on the second read. Code 31:
+    # 579.6 + 11.3 - 5.74 - 11.0 = 574.1 mV on the first.
+    lines = dict(line.split(" = ") for line in bench.code_figures(codes_found()))
+    assert float(lines["margin_model_code0_mv"]) == pytest.approx(228.12, abs=0.05)
+    assert float(lines["margin_model_code31_mv"]) == pytest.approx(574.16, abs=0.05)
+    assert float(lines["codes_error_mv"]) == pytest.approx(2.66, abs=0.05)
+
+
+def test_code_figures_fail_with_the_reference_kick_flipped():
+    lines = dict(line.split(" = ") for line in bench.code_figures(codes_found(ref_sign=-1)))
+    assert float(lines["codes_error_mv"]) > 15
