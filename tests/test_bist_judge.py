@@ -47,24 +47,17 @@ def test_fast_report():
     assert found["setup"] > 5
 
 
-def test_missing_clock_port_fails():
-    text = (CASES / "bist_sta_no_clock_port.log").read_text()
+@pytest.mark.parametrize("case, messages", [
+    ("bist_sta_no_clock_port.log", ["port 'clock' not found", "every clock is virtual", "check_setup found"]),
+    ("bist_sta_no_clock.log", ["defines no clock", "worst setup slack is 1.0000000433293989e+39, so nothing is timed",
+                               "worst hold slack"]),
+])
+def test_missing_clock_fails(case, messages):
+    # A clock port missing from the SDC leaves a virtual clock, and no clock at all a slack of 1e39.
     with pytest.raises(judge.JudgeError) as error:
-        judge.read_timing(text)
-    message = str(error.value)
-    assert "port 'clock' not found" in message
-    assert "every clock is virtual" in message
-    assert "check_setup found" in message
-
-
-def test_missing_clock_fails_on_slack():
-    text = (CASES / "bist_sta_no_clock.log").read_text()
-    with pytest.raises(judge.JudgeError) as error:
-        judge.read_timing(text)
-    message = str(error.value)
-    assert "defines no clock" in message
-    assert "worst setup slack is 1.0000000433293989e+39, so nothing is timed" in message
-    assert "worst hold slack" in message
+        judge.read_timing((CASES / case).read_text())
+    for message in messages:
+        assert message in str(error.value)
 
 
 # SLACK AGAINST THE PERIOD
