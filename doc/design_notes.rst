@@ -748,21 +748,26 @@ copies of the sense slice, one firing and one held in reset. We hit these on the
   macro's 20 ns cycle (``pytest tests/test_model_decks.py``, kick case).
 - The noise deck's sweep ran from 1 kHz in twentieths of a decade and stopped at the last
   point below the race bandwidth, which integrated up to 11% less noise power. Around a
-  transconductor of known noise the estimate came out 5.4% low at both race times. The
-  sweep now starts a whole number of twentieths below the bandwidth, so it ends on it.
+  transconductor of known noise the estimate came out 5.4% low at both race times
+  (``pytest tests/test_model_decks.py``, noise cases, before the fix). The sweep now starts
+  a whole number of twentieths below the bandwidth, so it ends on it.
 - The stand-in gates first switched as ideal thresholds, which turned SAE into a step, so
   the kick at its 50% point depended on where the time points fell. They now pass the
   lower of their inputs, which keeps the 100 ps edge.
 - Running the offset bisection on two rigs at once, one at each common mode, in one
   transient was no cheaper than running them one after the other (7.6 to 8.4 s against
-  7.6 s a seed at ff_hot, with other runs on the machine), so the deck keeps one rig.
-- A model run still takes 7.7 to 8.8 min in CI against the plan's 6 min. The block decks
-  cost what the read-path deck did (27 s of read levels and 2 x 27 s of kick against 52 s
-  at ff_hot). The transistor reference at code 15 takes 3.1 to 3.6 min, and about 1 min of
-  it is the whole macro's operating point, which needs dynamic gmin stepping (57 s for the
-  operating point and a 2 ns transient, on a copy of the ff_hot deck). Presetting the 16
-  comparator latches did not spare the stepping and took 76 s, so it was not kept. The
-  model's run time is on signoff/pending.
+  7.6 s a seed, seeds 1 and 2 of the model's offset deck on the ff_hot header and netlist
+  of the CI run of commit f83dc9f, with other runs on the machine), so the deck keeps one
+  rig.
+- A model run still takes 7.7 to 8.8 min against the plan's 6 min (CI run of commit
+  8230df6). The block decks cost what the read-path deck did: 27 s of read levels and
+  2 x 27 s of kick (``signoff sim signoff/limnand.toml model --corner ff_hot --samples 0``
+  at commit 13e1888) against 52.3 s for the read-path deck (CI run of commit f83dc9f, ff_hot).
+  The transistor reference at code 15 takes 3.1 to 3.6 min, and about 1 min of it is the
+  whole macro's operating point, which needs dynamic gmin stepping (57 s for the operating
+  point and a 2 ns transient, ngspice on a copy of that ff_hot run's reference deck).
+  Presetting the 16 comparator latches did not spare the stepping and took 76 s on the same
+  copy, so it was not kept. The model's run time is on signoff/pending.
 
 Sleep
 -----
