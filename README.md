@@ -372,7 +372,8 @@ CI's wall time was 42 min 13 s on the developer machine with 8 cores (the limnan
 sign-off took 2172 s for its rows and 312 s for its faults). That is past the aim of
 30 min, and it is on signoff/pending. The timing bench (14.6 min) and model_codes (5.6 min)
 are new in this run. The CI run of commit c41f190, with two more planted faults, took
-40 min 32 s (rows 2103 s, faults 291 s) with the same verdicts. Each model run takes 7.7 to 8.8 min against the plan's 6 min, which
+40 min 32 s (rows 2103 s, faults 291 s). It gave SIGNOFF OPEN for limnand with spec 42 of 43
+(the same standby row) and faults 8 of 8, and SIGNOFF PASS for limnand_array. Each model run takes 7.7 to 8.8 min against the plan's 6 min, which
 is on signoff/pending as model_run_time. Its transistor reference at code 15 takes 3.1 to
 3.6 min of it, and the 16 offset seeds 1.9 to 2.3 min.
 
