@@ -130,8 +130,8 @@ Timing
 CLK to DOUT runs from CLK crossing half VDD at the macro pin to the last DOUT bit crossing
 half VDD. It is taken over the bits whose data differs from the read before, separately
 for the bits that rise and the bits that fall (pattern bench, reads back to back, code 15). The
-DOUT edges are those of the slowest bit in each direction. The pattern bench loads each
-DOUT with one sg13g2_inv_1.
+pattern bench loads each DOUT with one sg13g2_inv_1. DOUT edges into that load are faster
+than the pattern bench's time step resolves, so they are not given.
 
 .. list-table::
    :header-rows: 1
@@ -165,20 +165,6 @@ DOUT with one sg13g2_inv_1.
      - 3.08
      - 2.52
      - 4.59
-   * - DOUT rise, 10 to 90% (ps)
-     - 72
-     - 124
-     - 82
-     - 95
-     - 72
-     - 206
-   * - DOUT fall, 90 to 10% (ps)
-     - 66
-     - 99
-     - 54
-     - 75
-     - 62
-     - 110
 
 With 0.6 pF on every DOUT, the max_capacitance of sg13g2_buf_2 in the kit's Liberty, a short
 read of one word gives the figures below. The 0.6 pF is placed beside the inverter of each
@@ -940,7 +926,7 @@ Runs
      - ``signoff sim signoff/limnand.toml startup test_code wakeup dac --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0`` on commit 8a15580, with the sense timer's replica input on VREF
      - the five corners
    * - T
-     - ``signoff sim signoff/limnand.toml pattern --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 1``, design of commit f83dc9f with the split CLK to DOUT, DOUT edges and rail currents
+     - ``signoff sim signoff/limnand.toml pattern --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 1``, design of commit f83dc9f with the split CLK to DOUT and rail currents
      - the five corners and ss_hot at 1.0 V, 0 C
    * - L
      - ``signoff sim signoff/limnand.toml dout_load --corner tt,ss_hot,ff_hot --samples 0 -j 1``, short read with 0.6 pF on every DOUT

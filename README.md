@@ -47,9 +47,9 @@ the DAC off while the macro is idle.
 | DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2, with a max_capacitance of 0.6 pF in the kit's Liberty. The comparator's SR latch drives only that buffer, and its other output drives an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
 | VDD, VDDA, VSS | supply | Periphery, array cells, ground |
 
-The datasheet gives the input capacitance of each pin, CLK to DOUT, the DOUT edges, the
-waits and the views that exist (Limnand 16 x 16 SRAM macro datasheet, sections Pins,
-Timing and Views).
+The datasheet gives the input capacitance of each pin, CLK to DOUT, the DOUT edges into
+0.6 pF, the waits and the views that exist (Limnand 16 x 16 SRAM macro datasheet, sections
+Pins, Timing and Views).
 
 ## Design
 
@@ -396,7 +396,7 @@ shared 8-core machine. pin_cap and dout_load have no row, so CI does not run the
 
 | Bench | Runs | One run | All runs |
 |---|---|---|---|
-| pattern, with split CLK to DOUT, DOUT edges and rail currents | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.9 to 8.5 min | 45.4 min |
+| pattern, with split CLK to DOUT and rail currents | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.9 to 8.5 min | 45.4 min |
 | dout_load, short read into 0.6 pF | 3 (tt, ss_hot, ff_hot) | 2.4 to 2.6 min | 7.6 min |
 | pin_cap, charge on each input pin | 1 (tt) | 3.1 min | 3.1 min |
 
