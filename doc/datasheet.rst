@@ -347,7 +347,8 @@ end.
      - 3.08
      - 2.52
      - 8 or less, extracted
-   * - Supply current, continuous read (uA)
+   * - Supply current, continuous read, one sg13g2_inv_1 on each DOUT, every bit toggling
+       each read (uA)
      - 337.7
      - 267.9
      - 435.3
@@ -537,9 +538,12 @@ bench, run A). They include the DAC's static current, which is 0.94 pJ a cycle a
      - 46.6
 
 The current of each rail is averaged over the same four cycles of reads and of writes
-(pattern bench, run T). VDDA feeds only the array cells, which draw from it in writes and
-by leakage, so in reads it carries at most 0.24 uA, at ff_hot. The VDD and VDDA read
-currents add up to the supply_current row.
+(pattern bench, run T), with one sg13g2_inv_1 on each DOUT and the checkerboard and its
+inverse read in turn, so that every bit toggles each read. VDDA feeds only the array cells,
+which draw from it in writes and by leakage, so in reads it carries at most 0.24 uA, at
+ff_hot. The VDD and VDDA read currents add up to the supply_current row. With 0.6 pF on
+every toggling DOUT the supply_current row is missed, because the charge of that load is
+drawn from VDD through the DOUT buffers.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ Design review
 Findings R1 to R7 come from the design review of the Limnand architecture, made before
 design work by reading and arithmetic. A second reading of the architecture and the
 specification added cases C1 to C3. R8 to R12 come from the review of the extended plan
-(layout, model, BIST and CI time), also by reading. R13 to R23 come from the third review, of
+(layout, model, BIST and CI time), also by reading. R13 to R24 come from the third review, of
 the built macro and of the plan beyond the specification, made by reading the files and by
 short simulations of copies of the benches at single corners. Each finding is kept here with
 the fix taken and the test or run that covers it.
@@ -291,3 +291,9 @@ the drawn blocks together.
      - minor
      - Budget 3 uA on both rails, measured with its split by block.
      - Row standby_current (standby bench).
+   * - R24
+     - DOUT edges into one sg13g2_inv_1 followed the pattern bench's 0.5 ns step, and
+       supply_current named no DOUT load.
+     - minor
+     - Those edges withdrawn; supply_current names its load, and 0.6 pF misses it.
+     - Datasheet, sections Timing and Power.

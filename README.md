@@ -44,7 +44,7 @@ the DAC off while the macro is idle.
 | SLEEP | in | Latched at the rising edge with REN and WEN, 1.1 ns of setup. High with TEST low: no access, DOUT and the array hold, DAC off. Wait 8 cycles after it falls before a read |
 | TEST | in | High selects BIST_CODE for the DAC instead of TRIM, and overrides SLEEP. Wait 8 cycles after it or BIST_CODE changes |
 | BIST_CODE[4:0] | in | Reference code in test mode, driven by the BIST |
-| DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2, with a max_capacitance of 0.6 pF in the kit's Liberty. The comparator's SR latch drives only that buffer, and its other output drives an equal dummy buffer. read_access is measured into one sg13g2_inv_1 on each DOUT |
+| DOUT[15:0] | out | Last read word. Each bit is an sg13g2_buf_2, with a max_capacitance of 0.6 pF in the kit's Liberty. The comparator's SR latch drives only that buffer, and its other output drives an equal dummy buffer. read_access and supply_current are measured into one sg13g2_inv_1 on each DOUT |
 | VDD, VDDA, VSS | supply | Periphery, array cells, ground |
 
 The datasheet gives the input capacitance of each pin, CLK to DOUT, the DOUT edges into
@@ -195,7 +195,7 @@ The model, timing and BIST rows below come from run M.
 | comparator_offset, sigma of 40 samples | 12 mV or less | 3.82 mV at 0.5 VDD, 7.90 mV at 0.75 VDD (run S) | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
-| supply_current | 600 uA or less | 337.7 uA | extracted array | tt |
+| supply_current | 600 uA or less | 337.7 uA with one sg13g2_inv_1 on each DOUT and every bit toggling each read; missed with 0.6 pF on every toggling DOUT, whose charge is drawn through the DOUT buffers | extracted array | tt |
 | reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners, run R) | schematic | ss_hot |
 | model_margin_error | 15 mV or less | 2.27 mV (tt 0.65, ss_hot 0.07, sf_cold 0.07, fs_hot 1.79), run M | model against extracted array | ff_hot |
 | bist_bench, failing cases of 10 | 0 | 0 | logic | none |
