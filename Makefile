@@ -18,10 +18,10 @@ test: gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/gds/limnand_array.gds build/gds/limnand_precharge.gds
 	mkdir -p build/logs
-	$(SIGNOFF) run signoff/limnand_array.toml > build/logs/limnand_array.txt 2>&1 & \
+	$(SIGNOFF) run signoff/limnand_core.toml > build/logs/limnand_core.txt 2>&1 & \
 	$(SIGNOFF) run $(CONFIG) > build/logs/limnand.txt 2>&1; models=$$?; \
 	wait $$!; analog=$$?; \
-	cat build/logs/limnand_array.txt build/logs/limnand.txt; \
+	cat build/logs/limnand_core.txt build/logs/limnand.txt; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	test $$models -eq 0 -a $$analog -eq 0
 

@@ -658,7 +658,7 @@ signoff/pending under its own key.
        build/gds/, not committed). DRC and LVS clean with the kit's deck
    * - Extracted netlists of the array and the precharge row
      - exists
-     - ``signoff extract signoff/limnand_array.toml limnand_array`` (and
+     - ``signoff extract signoff/limnand_core.toml limnand_array`` (and
        limnand_precharge), capacitance only. Every bench that holds the array simulates them
    * - Behavioural macro model
      - exists, for the BIST benches only

@@ -113,7 +113,7 @@ the fix taken and the test or run that covers it.
      - The drawn cells' configuration had no locked limits file of its own name, so its
        lock check would fail on every run.
      - serious
-     - signoff/limnand_array.toml includes the locked signoff/limnand_array.limits.toml.
+     - signoff/limnand_core.toml includes the locked signoff/limnand_core.limits.toml.
      - Lock check of both configurations.
    * - R10
      - CI at the first cut's run costs would reach about 256 CPU-min with the model,
@@ -159,7 +159,7 @@ The second review also raised minor points, each taken into the design as below.
        draws.
      - model/limnand_model.py and the datasheet's section on the read-error model.
    * - Drawn-cell benches reach 0 C.
-     - sf_cold (1.08 V, 0 C) in signoff/limnand_array.toml.
+     - sf_cold (1.08 V, 0 C) in signoff/limnand_core.toml.
    * - precharge_time is loaded with the array's bitline and 16 comparator inputs.
      - benches/precharge_time.sp, row precharge_time.
    * - The array's NWell runs in continuous vertical strips or every band is tied.

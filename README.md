@@ -160,7 +160,7 @@ the bare array only to show the scale. Limnand's own periphery is not drawn.
 
 ![Drawn precharge row](doc/limnand_precharge.png)
 
-Extracted line loads (`signoff extract signoff/limnand_array.toml limnand_array`) are RBL
+Extracted line loads (`signoff extract signoff/limnand_core.toml limnand_array`) are RBL
 15.3 fF, WBL 17.8 fF, WBLB 13.0 fF, WWL 17.6 fF and RWL 15.8 fF. That is about four times
 the 3.9 fF that the schematic had estimated.
 
@@ -205,7 +205,7 @@ The model, timing and BIST rows below come from run M.
 | function_1v0_cold (stretch) | 0 bits | 0 | extracted array | ss_hot, 1.0 V, 0 C |
 | bit_error_rate (stretch) | 1e-9 or less | 10^-1563 at sf_cold (10^-1841 to 10^-2570 elsewhere), run M; signoff shows 0 because a double cannot hold it, the bench prints ber_log10 | model | sf_cold |
 
-The drawn cells (signoff/limnand_array.toml) are DRC and LVS clean with the kit's deck
+The drawn cells (signoff/limnand_core.toml) are DRC and LVS clean with the kit's deck
 (density and antenna rules not run). array_leakage is 450.9 nA at ff_hot on the extracted
 array alone. precharge_time takes RBL from ground to 95% of VDD through the drawn
 precharge row, loaded by the extracted array and 16 comparator inputs. It is 1.08 ns at
@@ -407,7 +407,7 @@ in CI.
 
 | Command | What it does |
 |---|---|
-| `make test` | CI: builds the GDS, runs the project's pytest tests and layout/rules.py, then `signoff run` of signoff/limnand_array.toml and signoff/limnand.toml in parallel, then prints signoff/pending |
+| `make test` | CI: builds the GDS, runs the project's pytest tests and layout/rules.py, then `signoff run` of signoff/limnand_core.toml and signoff/limnand.toml in parallel, then prints signoff/pending |
 | `make run` | Draws the GDS, runs the read pattern at tt on the extracted array, then prints its table |
 | `make gds` | Draws the array and the precharge row into build/gds/ |
 | `make plots` | Writes the two layout pictures in doc/ |
