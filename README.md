@@ -210,7 +210,9 @@ The drawn cells (signoff/limnand_core.toml) are DRC and LVS clean with the kit's
 array alone. precharge_time takes RBL from ground to 95% of VDD through the drawn
 precharge row, loaded by the extracted array and 16 comparator inputs. It is 1.08 ns at
 ss_hot (0.55 to 1.08 ns over tt, ss_hot, ff_hot and sf_cold) against 2 ns. The CI run of
-commit f83dc9f gives 1.18 ns at ss_hot (0.61 to 1.18 ns, 0.83 ns at sf_cold).
+commit f83dc9f gives 1.18 ns at ss_hot (0.61 to 1.18 ns, 0.83 ns at sf_cold). The CI run of
+commit 2391613, whose locked limits of the drawn core add fs_hot, gives 1.18 ns at ss_hot
+and 0.80 ns at fs_hot (0.61 to 1.18 ns over the five corners).
 
 layout/rules.py measures the two kit rules that the deck does not judge. The largest
 distance from N+ to a ptap is 10.95 um in the array and 0.60 um in the precharge row (LU.b,
@@ -373,8 +375,13 @@ sign-off took 2172 s for its rows and 312 s for its faults). That is past the ai
 30 min, and it is on signoff/pending. The timing bench (14.6 min) and model_codes (5.6 min)
 are new in this run. The CI run of commit c41f190, with two more planted faults, took
 40 min 32 s (rows 2103 s, faults 291 s). It gave SIGNOFF OPEN for limnand with spec 42 of 43
-(the same standby row) and faults 8 of 8, and SIGNOFF PASS for limnand_array. Each model run takes 7.7 to 8.8 min against the plan's 6 min, which
-is on signoff/pending as model_run_time. Its transistor reference at code 15 takes 3.1 to
+(the same standby row) and faults 8 of 8, and SIGNOFF PASS for limnand_array. The CI run of
+commit 2391613, in which signoff/limnand_core.toml replaces signoff/limnand_array.toml,
+took 50 min 25 s (rows 2599 s, faults 383 s) and gave the same verdict for limnand and
+SIGNOFF PASS for limnand_core. No bench of limnand changed, yet its runs took longer
+(pattern 9.3 to 9.8 min, timing 3.6 to 4.2 min); the cause was not traced. Each model run
+takes 7.7 to 8.8 min against the plan's 6 min, which is on signoff/pending as
+model_run_time. Its transistor reference at code 15 takes 3.1 to
 3.6 min of it, and the 16 offset seeds 1.9 to 2.3 min.
 
 The CI run of commit 280cf77 took 38 min 20 s (243 CPU-min of user time). Against the CI
