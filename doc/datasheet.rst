@@ -543,7 +543,9 @@ inverse read in turn, so that every bit toggles each read. VDDA feeds only the a
 which draw from it in writes and by leakage, so in reads it carries at most 0.24 uA, at
 ff_hot. The VDD and VDDA read currents add up to the supply_current row. With 0.6 pF on
 every toggling DOUT the supply_current row is missed, because the charge of that load is
-drawn from VDD through the DOUT buffers.
+drawn from VDD through the DOUT buffers. This is reckoned from the charge, 0.6 pF to VDD on
+half the bits at every read, which alone exceeds the room left under the limit at tt; no
+bench runs continuous reads into 0.6 pF.
 
 .. list-table::
    :header-rows: 1

@@ -195,7 +195,7 @@ The model, timing and BIST rows below come from run M.
 | comparator_offset, sigma of 40 samples | 12 mV or less | 3.82 mV at 0.5 VDD, 7.90 mV at 0.75 VDD (run S) | schematic | tt |
 | ripple, errors over eight phases | 0 bits | 0 | extracted array | ss_hot |
 | array_leakage | 600 nA or less | 450.9 nA | extracted array | ff_hot |
-| supply_current | 600 uA or less | 337.7 uA with one sg13g2_inv_1 on each DOUT and every bit toggling each read; missed with 0.6 pF on every toggling DOUT, whose charge is drawn through the DOUT buffers | extracted array | tt |
+| supply_current | 600 uA or less | 337.7 uA with one sg13g2_inv_1 on each DOUT and every bit toggling each read; missed with 0.6 pF on every toggling DOUT, whose charge is drawn through the DOUT buffers (reckoned from that charge; no bench runs continuous reads into 0.6 pF) | extracted array | tt |
 | reference_startup | 1000 ns or less | 49.5 ns (48.2 to 49.5 over all corners, run R) | schematic | ss_hot |
 | model_margin_error | 15 mV or less | 2.27 mV (tt 0.65, ss_hot 0.07, sf_cold 0.07, fs_hot 1.79), run M | model against extracted array | ff_hot |
 | bist_bench, failing cases of 10 | 0 | 0 | logic | none |
@@ -208,11 +208,9 @@ The model, timing and BIST rows below come from run M.
 The drawn cells (signoff/limnand_core.toml) are DRC and LVS clean with the kit's deck
 (density and antenna rules not run). array_leakage is 450.9 nA at ff_hot on the extracted
 array alone. precharge_time takes RBL from ground to 95% of VDD through the drawn
-precharge row, loaded by the extracted array and 16 comparator inputs. It is 1.08 ns at
-ss_hot (0.55 to 1.08 ns over tt, ss_hot, ff_hot and sf_cold) against 2 ns. The CI run of
-commit f83dc9f gives 1.18 ns at ss_hot (0.61 to 1.18 ns, 0.83 ns at sf_cold). The CI run of
-commit 2391613, whose locked limits of the drawn core add fs_hot, gives 1.18 ns at ss_hot
-and 0.80 ns at fs_hot (0.61 to 1.18 ns over the five corners).
+precharge row, loaded by the extracted array and 16 comparator inputs. It is 1.18 ns at
+ss_hot against 2 ns (0.61 to 1.18 ns over the five corners, 0.80 ns at fs_hot; CI run of
+commit 2391613).
 
 layout/rules.py measures the two kit rules that the deck does not judge. The largest
 distance from N+ to a ptap is 10.95 um in the array and 0.60 um in the precharge row (LU.b,
