@@ -338,63 +338,47 @@ record has not been run again.
 
 ### Run time
 
-Elapsed time of each run in the CI run of commit 8230df6 (run M), from the writing of its
-deck to its last write. Each run has one thread. The two configurations ran side by side on
-8 cores, so a run may have waited for a core, and these are upper bounds of its CPU time.
+The CI run of commit 7c6bb37 (`.ci/run` on a clean clone, HOME empty, 8 cores) took
+51 min 8 s of wall time and 355 CPU-min (user and system time of `.ci/run` and every
+process under it, from bash's `time`). CI must stay inside 200 CPU-min, so that a 2-core
+machine ends inside its 120 min. This run does not: on 2 cores it would take at least
+178 min. The miss is on signoff/pending as cpu_budget. The run gave SIGNOFF PASS for
+limnand_core, and SIGNOFF OPEN for limnand with spec 42 of 43 (standby_current_vdd) and
+faults 8 of 8.
 
-| Configuration | Bench | Runs | One run | All runs |
+The table gives each bench's runs in that CI run, from the writing of a run's deck to its
+last write. Each run has one thread, and the two configurations ran side by side with the
+8 cores full, so a run may have waited for a core: these are upper bounds of its CPU-min.
+Their sum, 376 min with the faults, is 21 min above the measured total.
+
+| Configuration | Bench | Runs | One run (min) | All runs (CPU-min, at most) |
 |---|---|---|---|---|
-| limnand | pattern | 6 (five corners and the stretch row) | 8.3 to 8.8 min | 51.1 min |
-| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 7.7 to 8.8 min | 48.5 min |
-| limnand | offset | 80 (40 samples at two common modes) | 13 to 33 s | 22.9 min |
-| limnand | read_short | 8 mismatch samples | 2.3 to 3.1 min | 21.1 min |
-| limnand | sense_range | 35 (five corners, 10 mismatch samples at tt, ss_hot and sf_cold) | 31 to 43 s | 20.7 min |
-| limnand | ripple | 8 phases at ss_hot | 2.4 to 2.6 min | 20.4 min |
-| limnand | decoder | 5 | 3.4 to 3.7 min | 17.9 min |
-| limnand | timing | 5 | 2.6 to 3.2 min | 14.6 min |
-| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 6.5 to 6.6 min | 13.1 min |
-| limnand | standby | 5 | 77 to 112 s | 7.5 min |
-| limnand | dac | 5 | 71 to 81 s | 6.3 min |
-| limnand | model_codes | 1 (tt) | 5.6 min | 5.6 min |
-| limnand | startup, with the 10 ns ramp | 5 | 59 to 65 s | 5.2 min |
-| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.3 min | 4.5 min |
-| limnand | test_code | 5 | 50 to 54 s | 4.3 min |
-| limnand | leakage, leakage_load | 1 each | 1.9, 2.2 min | 4.1 min |
-| limnand | wakeup | 5 | 26 to 30 s | 2.3 min |
-| limnand | bist_flow | 1 | 1.5 min | 1.5 min |
-| limnand | model_dac | 1 | 14 s | 0.2 min |
-| limnand | bist, bist_reset | 1 each | 1 s or less | |
-| limnand | six faults | 1 to 5 each | | 5.2 min of wall time |
-| limnand_array | precharge_time | 4 | 1.6 to 1.8 min | 7.0 min |
-| limnand_array | leakage | 1 | 3.6 min | 3.6 min |
+| limnand | pattern | 6 (five corners and the stretch row) | 9.5 to 11.8 | 66.5 |
+| limnand | model | 6 (five corners and ss_hot at 1.0 V, 0 C) | 8.8 to 10.2 | 55.2 |
+| limnand | sense_range | 35 (five corners, 10 mismatch samples at tt, ss_hot and sf_cold) | 0.65 to 1.06 | 28.6 |
+| limnand | offset | 80 (40 samples at two common modes) | 0.23 to 0.74 | 28.0 |
+| limnand | ripple | 8 phases at ss_hot | 3.0 to 3.4 | 25.2 |
+| limnand | read_short | 8 mismatch samples | 2.5 to 3.3 | 23.1 |
+| limnand | decoder | 5 | 4.3 to 4.9 | 22.4 |
+| limnand | timing | 5 | 3.2 to 3.8 | 18.0 |
+| limnand | words | 2 (addresses 0 to 7 and 8 to 15) | 8.4 to 8.6 | 17.0 |
+| limnand | standby | 5 | 1.5 to 1.9 | 8.3 |
+| limnand | leakage, leakage_load | 1 each | 4.9, 2.7 | 7.6 |
+| limnand | startup, with the 10 ns ramp | 5 | 1.3 to 1.5 | 6.9 |
+| limnand | model_codes | 1 (tt) | 6.9 | 6.9 |
+| limnand | dac | 5 | 1.2 to 1.3 | 6.3 |
+| limnand | wakeup_read | 2 (ss_hot, sf_cold) | 2.7 | 5.5 |
+| limnand | test_code | 5 | 1.0 to 1.1 | 5.3 |
+| limnand | wakeup | 5 | 0.55 to 0.62 | 2.9 |
+| limnand | bist_flow | 1 | 1.7 | 1.7 |
+| limnand | model_dac | 1 | 0.27 | 0.3 |
+| limnand | bist, bist_reset | 1 each | 0.02 or less | 0.0 |
+| limnand | faults decoder_a2_from_a0, input_stack_swapped, latch_gate_delayed and sleep_ignored (the three BIST faults and dac_leg4_unit_on_d3 rerun commands of under 0.3 min, not counted) | 9 | 0.68 to 6.2 | 24.1 |
+| limnand_core | precharge_time | 5 | 1.9 to 2.3 | 10.6 |
+| limnand_core | leakage | 1 | 5.9 | 5.9 |
 
-CI's wall time was 42 min 13 s on the developer machine with 8 cores (the limnand
-sign-off took 2172 s for its rows and 312 s for its faults). That is past the aim of
-30 min, and it is on signoff/pending. The timing bench (14.6 min) and model_codes (5.6 min)
-are new in this run. The CI run of commit c41f190, with two more planted faults, took
-40 min 32 s (rows 2103 s, faults 291 s). It gave SIGNOFF OPEN for limnand with spec 42 of 43
-(the same standby row) and faults 8 of 8, and SIGNOFF PASS for limnand_array. The CI run of
-commit 2391613, in which signoff/limnand_core.toml replaces signoff/limnand_array.toml,
-took 50 min 25 s (rows 2599 s, faults 383 s) and gave the same verdict for limnand and
-SIGNOFF PASS for limnand_core. No bench of limnand changed, yet its runs took longer
-(pattern 9.3 to 9.8 min, timing 3.6 to 4.2 min); the cause was not traced. Each model run
-takes 7.7 to 8.8 min against the plan's 6 min, which is on signoff/pending as
-model_run_time. Its transistor reference at code 15 takes 3.1 to
-3.6 min of it, and the 16 offset seeds 1.9 to 2.3 min.
-
-The CI run of commit 280cf77 took 38 min 20 s (243 CPU-min of user time). Against the CI
-run of commit 329d3d3 (31 min 6 s, 188 CPU-min), the floor case and the
-mismatch of sense_range at two more corners added 15 CPU-min. The standby, wakeup and
-wakeup_read benches added 14 CPU-min, and the larger comparator and the preset storage of
-the short read about 12 CPU-min across pattern, model and read_short. The words bench from
-preset storage took as long as before, because its time goes into its 32 cycles, not its
-operating point, so it now runs as two halves. The model bench's runs are the last to
-start and set the end of the run.
-
-A second CI run, of commit f83dc9f, took 42 min 35 s (263 CPU-min, rows 2214 s, faults
-310 s). It holds the bench corrections of run R and run S and the planted fault
-sleep_ignored. It gave SIGNOFF OPEN for limnand on the same standby row and SIGNOFF PASS
-for limnand_array, and gave the figures of runs R and S exactly.
+The model's runs are the last to start and set the end of the run. Each takes longer than
+the plan's 6 min, which is on signoff/pending as model_run_time.
 
 The datasheet's integrator figures come from runs outside CI, one thread a run on the
 shared 8-core machine. pin_cap and dout_load have no row, so CI does not run them.
@@ -404,9 +388,6 @@ shared 8-core machine. pin_cap and dout_load have no row, so CI does not run the
 | pattern, with split CLK to DOUT and rail currents | 6 (five corners and ss_hot at 1.0 V, 0 C) | 6.9 to 8.5 min | 45.4 min |
 | dout_load, short read into 0.6 pF | 3 (tt, ss_hot, ff_hot) | 2.4 to 2.6 min | 7.6 min |
 | pin_cap, charge on each input pin | 1 (tt) | 3.1 min | 3.1 min |
-
-The pattern bench's new measures cost no time that shows against its 7.4 to 8.1 min a run
-in CI.
 
 ## Commands
 
